@@ -1,0 +1,42 @@
+Range gate whole-circuit testbench
+* ----------------------------------------------------------------
+* top.sp
+* Reset, calibration and code sweep with logic acting
+* ----------------------------------------------------------------
+.include $ROOT/spice/delay_chain.spice
+.include $ROOT/spice/replica_ring.spice
+.include $ROOT/spice/rangegate_core.spice
+.include $ROOT/spice/rangegate_logic.spice
+.include $ROOT/spice/rangegate_top.spice
+.include $ROOT/benches/top_stimulus.inc
+.option method=gear reltol=1e-4
+
+* ---------------------------------------------------------------- supply and reference
+VDD  vdd 0 {vdd}
+IREF vdd iref 10u
+
+* ---------------------------------------------------------------- reference clock and reset
+VCLK clk_source 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
+RCLK clk_source clk_ref 50
+VRST rst_n 0 PWL(0 0 105n 0 105.1n {vdd})
+
+* ---------------------------------------------------------------- trigger and code through 50 ohm
+RTRIG trig_source trig 50
+RCODE0 code_source0 code0 50
+RCODE1 code_source1 code1 50
+RCODE2 code_source2 code2 50
+RCODE3 code_source3 code3 50
+RCODE4 code_source4 code4 50
+
+* ---------------------------------------------------------------- range gate
+XDUT vdd 0 iref trig clk_ref rst_n code4 code3 code2 code1 code0 out cal_done rangegate_top
+XLOAD out 0 cap_cmim w=6.3u l=6.3u
+
+.control
+save v(trig_source) v(out) v(cal_done) v(rst_n)
+tran 20p 14400n 0 50p
+set wr_singlescale
+set wr_vecnames
+wrdata top.dat v(trig_source) v(out) v(cal_done) v(rst_n)
+.endc
+.end

@@ -1,0 +1,59 @@
+# ----------------------------------------------------------------
+# trim.py
+# Figures of the trim sweep testbench
+# ----------------------------------------------------------------
+"""Reads trim_0.dat .. trim_63.dat in $SIGNOFF_DIR and prints the trim figures."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .calibration import TRIM_CODES, target_count, trim_figures
+from .waves import WaveError, column, crossings, first_after, read_table
+
+RING_FROM = 150e-9
+
+
+def chain_delay(time, trigger, out, vdd):
+    half = 0.5 * vdd
+    trigger_falls = crossings(time, trigger, half, "fall")
+    if trigger_falls.size != 1:
+        raise WaveError(f"expected one trigger fall, found {trigger_falls.size}")
+    out_falls = first_after(crossings(time, out, half, "fall"), trigger_falls[0])
+    if out_falls.size != 1:
+        raise WaveError(f"expected one output fall after the trigger, found {out_falls.size}")
+    return float(out_falls[0] - trigger_falls[0])
+
+
+def mean_period(time, clock, vdd, start=RING_FROM, least=10):
+    rises = first_after(crossings(time, clock, 0.5 * vdd, "rise"), start)
+    if rises.size < least + 1:
+        raise WaveError(f"only {rises.size} ring edges after {start * 1e9:.0f} ns, need {least + 1}")
+    return float((rises[-1] - rises[0]) / (rises.size - 1))
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    delays, periods = [], []
+    try:
+        for code in range(TRIM_CODES):
+            table = read_table(folder / f"trim_{code}.dat")
+            time = column(table, "time")
+            delays.append(chain_delay(time, column(table, "v(trig_source)"), column(table, "v(out)"), vdd))
+            periods.append(mean_period(time, column(table, "v(ring_clk)"), vdd))
+        result = trim_figures(np.arange(TRIM_CODES), delays, periods, target=target_count())
+    except WaveError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    for code in range(TRIM_CODES):
+        print(f"trim {code:2d}  delay {delays[code] * 1e9:.4f} ns  period {periods[code] * 1e9:.4f} ns")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

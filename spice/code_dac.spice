@@ -1,0 +1,96 @@
+* ----------------------------------------------------------------
+* code_dac.spice
+* Five-bit starving current DAC and VSTARVE diode
+* ----------------------------------------------------------------
+
+.subckt code_dac VDD VSS VNM CODE4 CODE3 CODE2 CODE1 CODE0 VSTARVE
+
+* output diode, half a starving device
+XPD     VSTARVE  VSTARVE  VDD     VDD  sg13_lv_pmos w=15u l=1u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+
+* decoupling to VDD
+XDC0    VDD      VSTARVE  VDD     VDD  sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XDC1    VDD      VSTARVE  VDD     VDD  sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XDC2    VDD      VSTARVE  VDD     VDD  sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XDC3    VDD      VSTARVE  VDD     VDD  sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+
+* base current, 11 units
+XUB0    BASE     VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XUB1    BASE     VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XUB2    BASE     VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XUB3    BASE     VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XUB4    BASE     VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XUB5    BASE     VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XUB6    BASE     VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XUB7    BASE     VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XUB8    BASE     VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XUB9    BASE     VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XUB10   BASE     VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSB     VSTARVE  VDD      BASE    VSS  sg13_lv_nmos w=5.5u l=0.13u ng=11 as=1.12p ad=1.12p ps=10.48u pd=10.48u
+
+* bit 0, 1 unit
+XU0_0   TAIL0    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* bit 1, 2 units
+XU1_0   TAIL1    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU1_1   TAIL1    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* bit 2, 4 units
+XU2_0   TAIL2    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU2_1   TAIL2    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU2_2   TAIL2    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU2_3   TAIL2    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* bit 3, 8 units
+XU3_0   TAIL3    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU3_1   TAIL3    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU3_2   TAIL3    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU3_3   TAIL3    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU3_4   TAIL3    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU3_5   TAIL3    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU3_6   TAIL3    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU3_7   TAIL3    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* bit 4, 16 units
+XU4_0   TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_1   TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_2   TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_3   TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_4   TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_5   TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_6   TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_7   TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_8   TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_9   TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_10  TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_11  TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_12  TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_13  TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_14  TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4_15  TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* steering switches
+XSO0    VSTARVE  CODE0    TAIL0   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSD0    VDD      CODEB0   TAIL0   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSO1    VSTARVE  CODE1    TAIL1   VSS  sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+XSD1    VDD      CODEB1   TAIL1   VSS  sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+XSO2    VSTARVE  CODE2    TAIL2   VSS  sg13_lv_nmos w=2u l=0.13u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+XSD2    VDD      CODEB2   TAIL2   VSS  sg13_lv_nmos w=2u l=0.13u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+XSO3    VSTARVE  CODE3    TAIL3   VSS  sg13_lv_nmos w=4u l=0.13u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
+XSD3    VDD      CODEB3   TAIL3   VSS  sg13_lv_nmos w=4u l=0.13u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
+XSO4    VSTARVE  CODE4    TAIL4   VSS  sg13_lv_nmos w=8u l=0.13u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u
+XSD4    VDD      CODEB4   TAIL4   VSS  sg13_lv_nmos w=8u l=0.13u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u
+
+* complements
+XIP0    CODEB0   CODE0    VDD     VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XIN0    CODEB0   CODE0    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIP1    CODEB1   CODE1    VDD     VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XIN1    CODEB1   CODE1    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIP2    CODEB2   CODE2    VDD     VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XIN2    CODEB2   CODE2    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIP3    CODEB3   CODE3    VDD     VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XIN3    CODEB3   CODE3    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIP4    CODEB4   CODE4    VDD     VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XIN4    CODEB4   CODE4    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+.ends code_dac

@@ -1,0 +1,24 @@
+* ----------------------------------------------------------------
+* replica_ring.spice
+* Replica ring of the delay path at code 0
+* ----------------------------------------------------------------
+
+.subckt replica_ring VDD VSS VSTARVE RING_EN RING_CLK
+
+* copy of the delay path
+XINB  VDD VSS PULSE RIN_B in_buffer
+XCELA VDD VSS RIN_B A_OUT VSTARVE PULSE starved_cell
+XCELB VDD VSS A_OUT B_OUT VSTARVE PULSE starved_cell
+XOUTB VDD VSS B_OUT X out_buffer
+XCX   X VSS cap_cmim w=6.26u l=6.26u
+
+* re-arm
+XSHOT VDD VSS X RING_EN PULSE ring_oneshot
+
+* clock tap after the first cell
+XMTN1 TAP   A_OUT VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTP1 TAP   A_OUT VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMTN2 RING_CLK TAP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTP2 RING_CLK TAP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+.ends replica_ring
