@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD   := build
 
-.PHONY: all setup rtl stimulus run test pytest signoff pending clean
+.PHONY: all setup rtl logic logic-bench logic-reset logic-flow stimulus run test pytest signoff pending clean
 
 all: rtl
 
@@ -20,11 +20,40 @@ $(BUILD)/.setup: requirements.txt
 	touch $@
 
 # ---------------------------------------------------------------- logic
-rtl: $(BUILD)/rtl/rangegate_cal.vvp
+RTL_BUILD := $(BUILD)/rtl
+IVERILOG  := iverilog -g2012
+VVP       := vvp -n
 
-$(BUILD)/rtl/rangegate_cal.vvp: rtl/rangegate_cal.sv
-	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $<
+rtl: $(RTL_BUILD)/rangegate_logic.vvp
+
+$(RTL_BUILD):
+	@mkdir -p $@
+
+# read by d_cosim in every deck that includes spice/rangegate_logic.spice
+$(RTL_BUILD)/rangegate_logic.vvp: rtl/rangegate_cal_cosim.sv rtl/rangegate_cal.sv | $(RTL_BUILD)
+	$(IVERILOG) -s rangegate_cal_cosim -o $@ $^
+
+$(RTL_BUILD)/rangegate_cal_tb.vvp: rtl/rangegate_cal.sv tb/rangegate_cal_tb.sv | $(RTL_BUILD)
+	$(IVERILOG) -s rangegate_cal_tb -o $@ $^
+
+$(RTL_BUILD)/rangegate_cal_reset_tb.vvp: rtl/rangegate_cal.sv tb/rangegate_cal_reset_tb.sv | $(RTL_BUILD)
+	$(IVERILOG) -s rangegate_cal_reset_tb -o $@ $^
+
+# The figures carry pass or fail; a crash or a missing figure line fails.
+logic-bench: $(RTL_BUILD)/rangegate_cal_tb.vvp
+	@$(VVP) $< > $(RTL_BUILD)/rangegate_cal_tb.log; status=$$?; \
+	cat $(RTL_BUILD)/rangegate_cal_tb.log; \
+	test $$status -eq 0 && grep -q '^failures = [0-9][0-9]*$$' $(RTL_BUILD)/rangegate_cal_tb.log
+
+logic-reset: $(RTL_BUILD)/rangegate_cal_reset_tb.vvp
+	@$(VVP) $< > $(RTL_BUILD)/rangegate_cal_reset_tb.log; status=$$?; \
+	cat $(RTL_BUILD)/rangegate_cal_reset_tb.log; \
+	test $$status -eq 0 && grep -q '^unknown_outputs = [0-9][0-9]*$$' $(RTL_BUILD)/rangegate_cal_reset_tb.log
+
+logic: logic-bench logic-reset
+
+logic-flow:
+	@PROJECT_ROOT=$(CURDIR) flow/rangegate_cal/run_flow.sh
 
 # ---------------------------------------------------------------- generated stimulus
 stimulus:

@@ -7,9 +7,7 @@
 // reference and ring edges are moved onto a coarse grid.
 `timescale 1ps / 1ps
 
-module rangegate_cal_cosim #(
-    parameter int TARGET_COUNT = 250
-) (
+module rangegate_cal_cosim (
     input  logic [7:0]  inputs,
     output logic [12:0] outputs
 );
@@ -28,9 +26,7 @@ module rangegate_cal_cosim #(
     assign {clk_ref, rst_n, ring_clk, code_in} = inputs;
     assign outputs = {trim, ring_en, dac_code, cal_done};
 
-    rangegate_cal #(
-        .TARGET_COUNT (TARGET_COUNT)
-    ) calibration (
+    rangegate_cal calibration (
         .clk_ref  (clk_ref),
         .rst_n    (rst_n),
         .ring_clk (ring_clk),

@@ -8,13 +8,15 @@
 * output diode, half a starving device
 XPD     VSTARVE  VSTARVE  VDD     VDD  sg13_lv_pmos w=15u l=1u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
 
-* decoupling to VDD
+* decoupling to VDD, 8.4 pF in inversion
 XDC0    VDD      VSTARVE  VDD     VDD  sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XDC1    VDD      VSTARVE  VDD     VDD  sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XDC2    VDD      VSTARVE  VDD     VDD  sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XDC3    VDD      VSTARVE  VDD     VDD  sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * base current, 11 units
+* Units are 2u by 4u (8 um2) for about 2% current sigma at Vdsat near 0.15 V.
+* The base switch is always on so the base sees the drop of a bit switch.
 XUB0    BASE     VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XUB1    BASE     VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XUB2    BASE     VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -69,7 +71,7 @@ XU4_13  TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0
 XU4_14  TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XU4_15  TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* steering switches
+* steering switches, 0.5u a unit for equal drops
 XSO0    VSTARVE  CODE0    TAIL0   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSD0    VDD      CODEB0   TAIL0   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSO1    VSTARVE  CODE1    TAIL1   VSS  sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
@@ -81,7 +83,7 @@ XSD3    VDD      CODEB3   TAIL3   VSS  sg13_lv_nmos w=4u l=0.13u ng=8 as=0.91p a
 XSO4    VSTARVE  CODE4    TAIL4   VSS  sg13_lv_nmos w=8u l=0.13u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u
 XSD4    VDD      CODEB4   TAIL4   VSS  sg13_lv_nmos w=8u l=0.13u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u
 
-* complements
+* complement inverters
 XIP0    CODEB0   CODE0    VDD     VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XIN0    CODEB0   CODE0    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XIP1    CODEB1   CODE1    VDD     VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u

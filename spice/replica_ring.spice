@@ -13,7 +13,7 @@ XOUTB VDD VSS B_OUT X out_buffer
 XCX   X VSS cap_cmim w=6.26u l=6.26u
 
 * re-arm
-XSHOT VDD VSS X RING_EN PULSE ring_oneshot
+XSHOT VDD VSS X A_OUT RING_EN PULSE ring_oneshot
 
 * clock tap after the first cell
 XMTN1 TAP   A_OUT VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

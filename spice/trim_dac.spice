@@ -6,12 +6,14 @@
 .subckt trim_dac VDD VSS VNT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VNM
 
 * fixed branch
-* 92 fingers rather than 105 because the starving device compresses the
-* range. This gives I(63)/I(0) near 1.6 at the load, not at this mirror.
+* 92 fingers rather than 105 because the mirrors behind it compress the
+* range. This gives I(63)/I(0) near 1.6 at the starving device, not here.
+* The always-on switch gives it the drop that the trim bits see.
 XMF     FIXED    VNT      VSS     VSS  sg13_lv_nmos w=27.6u l=6u ng=92 as=5.334p ad=5.244p ps=63.76u pd=62.56u
 XSF     PSUM     VDD      FIXED   VSS  sg13_lv_nmos w=27.6u l=0.13u ng=92 as=5.334p ad=5.244p ps=63.76u pd=62.56u
 
-* trim bits, one 0.3u finger per LSB
+* trim bits, one 0.3u by 6u finger per LSB
+* Long fingers keep Vdsat near 0.15 V at 95 nA each and 1.8 um2 per LSB.
 XMT0    TAIL0    VNT      VSS     VSS  sg13_lv_nmos w=0.3u l=6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMT1    TAIL1    VNT      VSS     VSS  sg13_lv_nmos w=0.6u l=6u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
 XMT2    TAIL2    VNT      VSS     VSS  sg13_lv_nmos w=1.2u l=6u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
@@ -35,7 +37,7 @@ XSD4    VDD      TRIMB4   TAIL4   VSS  sg13_lv_nmos w=4.8u l=0.13u ng=16 as=1.00
 XSO5    PSUM     TRIM5    TAIL5   VSS  sg13_lv_nmos w=9.6u l=0.13u ng=32 as=1.914p ad=1.824p ps=22.96u pd=21.76u
 XSD5    VDD      TRIMB5   TAIL5   VSS  sg13_lv_nmos w=9.6u l=0.13u ng=32 as=1.914p ad=1.824p ps=22.96u pd=21.76u
 
-* complements
+* complement inverters
 XIP0    TRIMB0   TRIM0    VDD     VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XIN0    TRIMB0   TRIM0    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XIP1    TRIMB1   TRIM1    VDD     VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -49,11 +51,12 @@ XIN4    TRIMB4   TRIM4    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102
 XIP5    TRIMB5   TRIM5    VDD     VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XIN5    TRIMB5   TRIM5    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* summing mirror
+* summing mirror, 2u long against channel-length modulation
 XPS     PSUM     PSUM     VDD     VDD  sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XPO     VNM      PSUM     VDD     VDD  sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * VNM diode, eleven code DAC units
+* Eleven rather than ten so that trim 25 gives 27 uA a cell at typical.
 XMN0    VNM      VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN1    VNM      VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN2    VNM      VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

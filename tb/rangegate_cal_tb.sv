@@ -248,8 +248,8 @@ module rangegate_cal_tb;
             end
         end
 
-        $display("count_checks = %0d", count_checks);
-        $display("exact_results = %0d", exact_results);
+        $display("note: %0d window counts checked, %0d searches on the ideal code",
+                 count_checks, exact_results);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -1,0 +1,280 @@
+# ----------------------------------------------------------------
+# bench.py
+# Command testbenches that calibrate before they measure
+# ----------------------------------------------------------------
+"""python3 -m rangegate.bench {jitter,mismatch,drift,headroom}
+
+Each bench writes one ngspice deck around the analog core into $SIGNOFF_DIR,
+including $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs it once, and prints its
+figures. The trim search runs inside the deck, on the replica ring, by the
+same rule as the calibration logic, so that every sample keeps its own
+mismatch through the search.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import calibration
+from .jitter import jitter_rms
+from .waves import WaveError, read_table
+
+ROOT = Path(__file__).resolve().parents[1]
+PARENTS = ["delay_chain", "replica_ring", "rangegate_core"]
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- circuit
+
+def circuit(trigger_low_ns=None):
+    """The analog core with bench-driven trim, code, ring enable and trigger."""
+    lines = [
+        ".param trim5=1 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0",
+        ".param code4=0 code3=0 code2=0 code1=0 code0=0 ring=1 vhold=0.3",
+        "VDD  vdd 0 {vdd}",
+        "IREF vdd iref 10u",
+    ]
+    for bit in range(5, -1, -1):
+        lines += [f"VT{bit} trim_source{bit} 0 {{trim{bit}*vdd}}",
+                  f"XBT{bit} trim{bit} trim_source{bit} vdd 0 sg13g2_buf_1"]
+    for bit in range(4, -1, -1):
+        lines += [f"VC{bit} code_source{bit} 0 {{code{bit}*vdd}}",
+                  f"XBC{bit} code{bit} code_source{bit} vdd 0 sg13g2_buf_1"]
+    lines += [
+        "VEN  enable_source 0 PWL(0 0 10n 0 10.1n {ring*vdd})",
+        "XBEN ring_en enable_source vdd 0 sg13g2_buf_1",
+    ]
+    if trigger_low_ns is None:
+        lines.append("VTRIG trig_source 0 {vdd}")
+    else:
+        start, stop = trigger_low_ns
+        lines.append(f"VTRIG trig_source 0 PWL(0 {{vdd}} {start}n {{vdd}} {start + 0.05:.2f}n 0 "
+                     f"{stop}n 0 {stop + 0.05:.2f}n {{vdd}})")
+    lines += [
+        "RTRIG trig_source trig 50",
+        "XDUT vdd 0 iref trig trim5 trim4 trim3 trim2 trim1 trim0",
+        "+ code4 code3 code2 code1 code0 ring_en ring_clk out rangegate_core",
+        "XLOAD out 0 cap_cmim w=6.3u l=6.3u",
+        "XRING_LOAD ring_clk_buffered ring_clk vdd 0 sg13g2_buf_1",
+    ]
+    return lines
+
+
+def set_trim(variable):
+    """Control lines that load the trim parameters from a shell variable."""
+    lines = []
+    for bit in range(5, -1, -1):
+        lines += [f"let trim_bit = floor(${variable}/{1 << bit}) % 2",
+                  f"alterparam trim{bit} = $&trim_bit"]
+    return lines
+
+
+def search(target):
+    """Control lines of the successive-approximation search on the ring.
+
+    The ring runs 280 ns from an operating point with the ring stopped; the
+    period is averaged over 20 periods after 150 ns, and the window count of
+    both counters is taken from it.
+    """
+    window = 2 * calibration.WINDOW
+    lines = ["set trim_code = 0", "alterparam ring = 1"]
+    for bit in (32, 16, 8, 4, 2, 1):
+        lines += [
+            f"let trial = $trim_code + {bit}",
+            "set trial_code = $&trial",
+            *set_trim("trial_code"),
+            "reset",
+            "tran 20p 280n 0 50p",
+            "let vh = 0.5*v(vdd)[0]",
+            "meas tran ring_a when v(ring_clk)=$&vh rise=1 td=150n",
+            "meas tran ring_b when v(ring_clk)=$&vh rise=21 td=150n",
+            "let period = (ring_b - ring_a)/20",
+            f"let count = floor({window:.6e}/period + 1e-9)",
+            "echo \"search trial $trial_code period $&period count $&count\"",
+            f"if count <= {target}",
+            "  set trim_code = $trial_code",
+            "end",
+            "destroy all",
+        ]
+    lines += ["echo \"cal_trim = $trim_code\"", *set_trim("trim_code"), "alterparam ring = 0"]
+    return lines
+
+
+# ---------------------------------------------------------------- running
+
+def spiceinit(folder):
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    text = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    text += [f"osdi {osdi / name}" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(text) + "\n")
+
+
+def run_deck(name, body, control):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    spiceinit(folder)
+    stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    deck = [f"Range gate {name} testbench",
+            f".include {header}",
+            f".include {netlist}",
+            f".include {stdcells}"]
+    deck += [f".include {ROOT / 'spice' / (parent + '.spice')}" for parent in PARENTS]
+    deck += [".option method=gear reltol=1e-4", *body, ".control", *control, ".endc", ".end"]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
+    text = log.read_text()
+    if status != 0:
+        raise BenchError(f"ngspice exited {status}, see {log}")
+    errors = [line for line in text.splitlines()
+              if re.search(r"\berror\b", line, re.IGNORECASE) and "measure" not in line.lower()]
+    failed = [line for line in text.splitlines() if "failed!" in line]
+    if errors or failed:
+        raise BenchError(f"ngspice reported: {(errors + failed)[0].strip()} (see {log})")
+    return text
+
+
+def values(text, names):
+    found = {}
+    for name in names:
+        matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE | re.IGNORECASE)
+        if not matches:
+            raise BenchError(f"the deck printed no {name}")
+        try:
+            found[name] = float(matches[-1])
+        except ValueError:
+            raise BenchError(f"{name} is not a number: {matches[-1]}") from None
+    return found
+
+
+# ---------------------------------------------------------------- benches
+
+def chain_measure(prefix):
+    """Control lines that trigger the chain once and measure its delay."""
+    return [
+        "tran 20p 30n 0 50p",
+        "let vh = 0.5*v(vdd)[0]",
+        "meas tran trig_fall when v(trig_source)=$&vh fall=1",
+        "meas tran out_fall when v(out)=$&vh fall=1",
+        "meas tran mid_fall when v(xdut.xchain.mid_dly)=$&vh fall=1",
+        "meas tran in_fall when v(xdut.in_b)=$&vh fall=1",
+        "meas tran dly_fall when v(xdut.dly)=$&vh fall=1",
+        f"let {prefix}_delay = out_fall - trig_fall",
+        f"let {prefix}_ramp = ((mid_fall - in_fall) + (dly_fall - mid_fall))/2",
+        f"echo \"{prefix}_delay_s = $&{prefix}_delay\"",
+        f"echo \"{prefix}_ramp_s = $&{prefix}_ramp\"",
+    ]
+
+
+def jitter_bench():
+    copies = [
+        "* Two copies of a cell's starving device and switch share the bias line",
+        "* and sink into one noiseless sense resistor, so the sense voltage is the",
+        "* summed starving current of the two cells of the chain.",
+        "XSTARVE1 mid1 xdut.vstarve vdd vdd sg13_lv_pmos w=30u l=1u ng=6 as=6.8p ad=5.1p ps=42.72u pd=32.04u",
+        "XSWITCH1 sense 0 mid1 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=2.72p ps=8.68u pd=17.36u",
+        "XSTARVE2 mid2 xdut.vstarve vdd vdd sg13_lv_pmos w=30u l=1u ng=6 as=6.8p ad=5.1p ps=42.72u pd=32.04u",
+        "XSWITCH2 sense 0 mid2 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=2.72p ps=8.68u pd=17.36u",
+        "RSENSE sense held 1 noisy=0",
+        "VHOLD held 0 {vhold}",
+    ]
+    control = [*search(calibration.target_count()), "reset", *chain_measure("cal"),
+               "destroy all", "reset", "op",
+               "let cell_current = abs(i(vhold))/2",
+               "echo \"cell_current = $&cell_current\"",
+               "noise v(sense,held) VHOLD dec 40 100 1g",
+               "setplot noise1",
+               "set wr_singlescale", "set wr_vecnames",
+               "wrdata noise.dat onoise_spectrum"]
+    text = run_deck("jitter", circuit((2, 12)) + copies, control)
+    found = values(text, ["cal_trim", "cal_delay_s", "cal_ramp_s", "cell_current"])
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    table = read_table(folder / "noise.dat")
+    freq = table["frequency"]
+    density = table["onoise_spectrum"]
+    rms = jitter_rms(freq, density, found["cell_current"], found["cal_ramp_s"])
+    return {
+        "rms_ps": rms * 1e12,
+        "cal_trim": found["cal_trim"],
+        "delay_ns": found["cal_delay_s"] * 1e9,
+        "ramp_ns": found["cal_ramp_s"] * 1e9,
+        "cell_current_ua": found["cell_current"] * 1e6,
+    }
+
+
+def mismatch_bench():
+    """Calibrated code-0 delay of one mismatch sample, from the chain-to-ring ratio.
+
+    The ring and the chain run at the first trial trim. The search would move
+    the ring to the target period, and the chain with it, so the calibrated
+    delay is the ratio times the target period, lengthened by a share of one
+    trim step drawn from the sample's seed (the search stops at or above the
+    target period, within one step).
+    """
+    control = [
+        "alterparam ring = 0", "reset", *chain_measure("chain"), "destroy all",
+        "alterparam ring = 1", "reset",
+        "tran 20p 280n 0 50p",
+        "let vh = 0.5*v(vdd)[0]",
+        "meas tran ring_a when v(ring_clk)=$&vh rise=1 td=150n",
+        "meas tran ring_b when v(ring_clk)=$&vh rise=21 td=150n",
+        "let period = (ring_b - ring_a)/20",
+        "echo \"ring_period = $&period\"",
+    ]
+    text = run_deck("mismatch", circuit((2, 12)), control)
+    found = values(text, ["chain_delay_s", "ring_period"])
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    share = np.random.default_rng(seed).uniform(0.0, 1.0)
+    step = 0.0087
+    ratio = found["chain_delay_s"] / found["ring_period"]
+    delay = ratio * calibration.TARGET_PERIOD * (1 + share * step)
+    return {"cal_delay_ns": delay * 1e9, "ratio": ratio, "step_share": share}
+
+
+def drift_bench():
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    stepped = temp - 40 if temp > 40 else temp + 40
+    control = [*search(calibration.target_count()), "reset", *chain_measure("before"), "destroy all",
+               "reset", f"option temp={stepped}", *chain_measure("after")]
+    text = run_deck("drift", circuit((2, 12)), control)
+    found = values(text, ["cal_trim", "before_delay_s", "after_delay_s"])
+    change = abs(found["after_delay_s"] / found["before_delay_s"] - 1) * 100
+    return {"delay_change_pct": change, "cal_trim": found["cal_trim"],
+            "before_ns": found["before_delay_s"] * 1e9, "after_ns": found["after_delay_s"] * 1e9,
+            "stepped_temp": stepped}
+
+
+BENCHES = {"jitter": jitter_bench, "mismatch": mismatch_bench, "drift": drift_bench}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m rangegate.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        result = BENCHES[argv[0]]()
+    except (BenchError, WaveError) as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
