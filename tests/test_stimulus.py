@@ -36,4 +36,4 @@ def test_schedule_spacing():
     sweep = [trigger for trigger in triggers if trigger.kind == "sweep"]
     assert [trigger.code for trigger in sweep] == list(range(32))
     for trigger in sweep[1:]:
-        assert trigger.fall - changed_at[trigger.code] >= stimulus.SETTLE
+        assert trigger.fall - changed_at[trigger.code] >= stimulus.SETTLE - 1e-12
