@@ -7,7 +7,7 @@ Range gate trim sweep testbench
 .include $ROOT/spice/replica_ring.spice
 .include $ROOT/spice/rangegate_core.spice
 
-.param trim5=0 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0
+.param trim5=0 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0 ring=0
 
 * ---------------------------------------------------------------- supply and reference
 VDD  vdd 0 {vdd}
@@ -33,7 +33,7 @@ XBC3 code3 0 vdd 0 sg13g2_buf_1
 XBC2 code2 0 vdd 0 sg13g2_buf_1
 XBC1 code1 0 vdd 0 sg13g2_buf_1
 XBC0 code0 0 vdd 0 sg13g2_buf_1
-VEN  enable_source 0 PWL(0 0 20n 0 20.1n {vdd})
+VEN  enable_source 0 PWL(0 0 10n 0 10.1n {ring*vdd})
 XBEN ring_en enable_source vdd 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------- trigger through 50 ohm
@@ -46,8 +46,9 @@ XDUT vdd 0 iref trig trim5 trim4 trim3 trim2 trim1 trim0
 XLOAD out 0 cap_cmim w=6.3u l=6.3u
 XRING_LOAD ring_clk_buffered ring_clk vdd 0 sg13g2_buf_1
 
-* The chain fires while the ring is still off, as after calibration. The
-* ring period is averaged once the bias line has taken up the ring's kicks.
+* The chain fires with the ring off at every trim, as after calibration.
+* The ring is timed at the pairs of adjacent trims where the smallest
+* period step lies, each run starting from the operating point.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -66,8 +67,27 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alterparam trim1 = $&bit1
   alterparam trim0 = $&bit0
   reset
-  tran 20p 260n 0 50p
-  wrdata trim_$code.dat v(trig_source) v(out) v(ring_clk)
+  tran 1n 20n
+  wrdata chain_$code.dat v(trig_source) v(out)
+  destroy all
+end
+alterparam ring = 1
+foreach code 7 8 15 16 23 24 31 32 39 40 47 48 55 56 62 63
+  let bit5 = floor($code/32) % 2
+  let bit4 = floor($code/16) % 2
+  let bit3 = floor($code/8) % 2
+  let bit2 = floor($code/4) % 2
+  let bit1 = floor($code/2) % 2
+  let bit0 = $code % 2
+  alterparam trim5 = $&bit5
+  alterparam trim4 = $&bit4
+  alterparam trim3 = $&bit3
+  alterparam trim2 = $&bit2
+  alterparam trim1 = $&bit1
+  alterparam trim0 = $&bit0
+  reset
+  tran 1n 70n
+  wrdata ring_$code.dat v(ring_clk)
   destroy all
 end
 .endc

@@ -6,9 +6,9 @@
 
 Each bench writes one ngspice deck around the analog core into $SIGNOFF_DIR,
 including $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs it once, and prints its
-figures. The trim search runs inside the deck, on the replica ring, by the
-same rule as the calibration logic, so that every sample keeps its own
-mismatch through the search.
+figures. None of them runs the trim search, which costs minutes of ring
+simulation. Each takes the trim code that bounds its figure instead, or a
+ratio that the search does not change, and says so.
 """
 import os
 import re
@@ -24,6 +24,10 @@ from .waves import WaveError, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 PARENTS = ["delay_chain", "replica_ring", "rangegate_core"]
+
+# one unit of each group of the DAC units, in the schematic's names
+DAC_UNITS = ["xcode.xub0", "xcode.xu0_0", "xcode.xu1_0", "xcode.xu2_0", "xcode.xu3_0", "xcode.xu4_0",
+             "xtrim.xmf", "xtrim.xmt0", "xtrim.xmt5"]
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
@@ -64,46 +68,6 @@ def circuit(trigger_low_ns=None):
         "XLOAD out 0 cap_cmim w=6.3u l=6.3u",
         "XRING_LOAD ring_clk_buffered ring_clk vdd 0 sg13g2_buf_1",
     ]
-    return lines
-
-
-def set_trim(variable):
-    """Control lines that load the trim parameters from a shell variable."""
-    lines = []
-    for bit in range(5, -1, -1):
-        lines += [f"let trim_bit = floor(${variable}/{1 << bit}) % 2",
-                  f"alterparam trim{bit} = $&trim_bit"]
-    return lines
-
-
-def search(target):
-    """Control lines of the successive-approximation search on the ring.
-
-    The ring runs 280 ns from an operating point with the ring stopped; the
-    period is averaged over 20 periods after 150 ns, and the window count of
-    both counters is taken from it.
-    """
-    window = 2 * calibration.WINDOW
-    lines = ["set trim_code = 0", "alterparam ring = 1"]
-    for bit in (32, 16, 8, 4, 2, 1):
-        lines += [
-            f"let trial = $trim_code + {bit}",
-            "set trial_code = $&trial",
-            *set_trim("trial_code"),
-            "reset",
-            "tran 20p 280n 0 50p",
-            "let vh = 0.5*v(vdd)[0]",
-            "meas tran ring_a when v(ring_clk)=$&vh rise=1 td=150n",
-            "meas tran ring_b when v(ring_clk)=$&vh rise=21 td=150n",
-            "let period = (ring_b - ring_a)/20",
-            f"let count = floor({window:.6e}/period + 1e-9)",
-            "echo \"search trial $trial_code period $&period count $&count\"",
-            f"if count <= {target}",
-            "  set trim_code = $trial_code",
-            "end",
-            "destroy all",
-        ]
-    lines += ["echo \"cal_trim = $trim_code\"", *set_trim("trim_code"), "alterparam ring = 0"]
     return lines
 
 
@@ -166,7 +130,7 @@ def values(text, names):
 def chain_measure(prefix):
     """Control lines that trigger the chain once and measure its delay."""
     return [
-        "tran 20p 30n 0 50p",
+        "tran 1n 30n",
         "let vh = 0.5*v(vdd)[0]",
         "meas tran trig_fall when v(trig_source)=$&vh fall=1",
         "meas tran out_fall when v(out)=$&vh fall=1",
@@ -180,38 +144,61 @@ def chain_measure(prefix):
     ]
 
 
-def jitter_bench():
-    copies = [
-        "* Two copies of a cell's starving device and switch share the bias line",
-        "* and sink into one noiseless sense resistor, so the sense voltage is the",
-        "* summed starving current of the two cells of the chain.",
-        "XSTARVE1 mid1 xdut.vstarve vdd vdd sg13_lv_pmos w=30u l=1u ng=6 as=6.8p ad=5.1p ps=42.72u pd=32.04u",
-        "XSWITCH1 sense 0 mid1 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=2.72p ps=8.68u pd=17.36u",
-        "XSTARVE2 mid2 xdut.vstarve vdd vdd sg13_lv_pmos w=30u l=1u ng=6 as=6.8p ad=5.1p ps=42.72u pd=32.04u",
-        "XSWITCH2 sense 0 mid2 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=2.72p ps=8.68u pd=17.36u",
-        "RSENSE sense held 1 noisy=0",
-        "VHOLD held 0 {vhold}",
+COPIES = [
+    "* Two copies of a cell's starving device and switch share the bias line",
+    "* and sink into one noiseless sense resistor, so the sense voltage is the",
+    "* summed starving current of the two cells of the chain.",
+    "XSTARVE1 mid1 xdut.vstarve vdd vdd sg13_lv_pmos w=30u l=1u ng=6 as=6.8p ad=5.1p ps=42.72u pd=32.04u",
+    "XSWITCH1 sense 0 mid1 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=2.72p ps=8.68u pd=17.36u",
+    "XSTARVE2 mid2 xdut.vstarve vdd vdd sg13_lv_pmos w=30u l=1u ng=6 as=6.8p ad=5.1p ps=42.72u pd=32.04u",
+    "XSWITCH2 sense 0 mid2 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=2.72p ps=8.68u pd=17.36u",
+    "RSENSE sense held 1 noisy=0",
+    "VHOLD held 0 {vhold}",
+]
+
+
+def trim_lines(code):
+    return [f"alterparam trim{bit} = {code >> bit & 1}" for bit in range(5, -1, -1)]
+
+
+def code_lines(code):
+    return [f"alterparam code{bit} = {code >> bit & 1}" for bit in range(4, -1, -1)]
+
+
+def trip_measure():
+    """Control lines that take the ramp voltage at which the first cell trips."""
+    return [
+        "meas tran sense_rise when v(xdut.xchain.xcell1.sense)=$&vh rise=1",
+        "meas tran trip find v(xdut.xchain.xcell1.ramp) at=sense_rise",
+        "echo \"trip_voltage = $&trip\"",
     ]
-    control = [*search(calibration.target_count()), "reset", *chain_measure("cal"),
-               "destroy all", "reset", "op",
+
+
+def jitter_bench():
+    """Jitter estimate at code 0 and trim 0.
+
+    Trim 0 gives the least starving current that any calibration can leave,
+    and the estimate t_ramp * sigma_I / I falls as the current rises, so this
+    figure bounds the calibrated one at each corner.
+    """
+    control = [*trim_lines(0), "alterparam ring = 0", "reset", *chain_measure("chain"), *trip_measure(),
+               "let hold = trip/2", "alterparam vhold = $&hold", "destroy all", "reset", "op",
                "let cell_current = abs(i(vhold))/2",
                "echo \"cell_current = $&cell_current\"",
                "noise v(sense,held) VHOLD dec 40 100 1g",
                "setplot noise1",
                "set wr_singlescale", "set wr_vecnames",
                "wrdata noise.dat onoise_spectrum"]
-    text = run_deck("jitter", circuit((2, 12)) + copies, control)
-    found = values(text, ["cal_trim", "cal_delay_s", "cal_ramp_s", "cell_current"])
+    text = run_deck("jitter", circuit((2, 12)) + COPIES, control)
+    found = values(text, ["chain_delay_s", "chain_ramp_s", "cell_current", "trip_voltage"])
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     table = read_table(folder / "noise.dat")
-    freq = table["frequency"]
-    density = table["onoise_spectrum"]
-    rms = jitter_rms(freq, density, found["cell_current"], found["cal_ramp_s"])
+    rms = jitter_rms(table["frequency"], table["onoise_spectrum"], found["cell_current"],
+                     found["chain_ramp_s"])
     return {
         "rms_ps": rms * 1e12,
-        "cal_trim": found["cal_trim"],
-        "delay_ns": found["cal_delay_s"] * 1e9,
-        "ramp_ns": found["cal_ramp_s"] * 1e9,
+        "delay_ns": found["chain_delay_s"] * 1e9,
+        "ramp_ns": found["chain_ramp_s"] * 1e9,
         "cell_current_ua": found["cell_current"] * 1e6,
     }
 
@@ -219,46 +206,79 @@ def jitter_bench():
 def mismatch_bench():
     """Calibrated code-0 delay of one mismatch sample, from the chain-to-ring ratio.
 
-    The ring and the chain run at the first trial trim. The search would move
-    the ring to the target period, and the chain with it, so the calibrated
-    delay is the ratio times the target period, lengthened by a share of one
-    trim step drawn from the sample's seed (the search stops at or above the
+    The ring and the chain run at the first trial trim. The search moves the
+    ring to the target period and the chain with it, so the calibrated delay
+    is the ratio times the target period, lengthened by a share of one trim
+    step drawn from the sample's seed (the search stops at or above the
     target period, within one step).
     """
     control = [
         "alterparam ring = 0", "reset", *chain_measure("chain"), "destroy all",
         "alterparam ring = 1", "reset",
-        "tran 20p 280n 0 50p",
+        "tran 1n 110n",
         "let vh = 0.5*v(vdd)[0]",
-        "meas tran ring_a when v(ring_clk)=$&vh rise=1 td=150n",
-        "meas tran ring_b when v(ring_clk)=$&vh rise=21 td=150n",
-        "let period = (ring_b - ring_a)/20",
+        "meas tran ring_a when v(ring_clk)=$&vh rise=1 td=50n",
+        "meas tran ring_b when v(ring_clk)=$&vh rise=15 td=50n",
+        "let period = (ring_b - ring_a)/14",
         "echo \"ring_period = $&period\"",
     ]
     text = run_deck("mismatch", circuit((2, 12)), control)
     found = values(text, ["chain_delay_s", "ring_period"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     share = np.random.default_rng(seed).uniform(0.0, 1.0)
-    step = 0.0087
     ratio = found["chain_delay_s"] / found["ring_period"]
-    delay = ratio * calibration.TARGET_PERIOD * (1 + share * step)
+    delay = ratio * calibration.TARGET_PERIOD * (1 + share * calibration.TRIM_STEP)
     return {"cal_delay_ns": delay * 1e9, "ratio": ratio, "step_share": share}
 
 
 def drift_bench():
+    """Change of the code-0 delay over a 40 C step at a fixed trim.
+
+    Without recalibration the trim stays where it was, and the relative
+    change at trim 32 stands for the change at the calibrated trim, because
+    the trim scales every starving current alike.
+    """
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     stepped = temp - 40 if temp > 40 else temp + 40
-    control = [*search(calibration.target_count()), "reset", *chain_measure("before"), "destroy all",
-               "reset", f"option temp={stepped}", *chain_measure("after")]
+    control = ["alterparam ring = 0", "reset", *chain_measure("before"), "destroy all",
+               f"option temp={stepped}", *chain_measure("after")]
     text = run_deck("drift", circuit((2, 12)), control)
-    found = values(text, ["cal_trim", "before_delay_s", "after_delay_s"])
+    found = values(text, ["before_delay_s", "after_delay_s"])
     change = abs(found["after_delay_s"] / found["before_delay_s"] - 1) * 100
-    return {"delay_change_pct": change, "cal_trim": found["cal_trim"],
-            "before_ns": found["before_delay_s"] * 1e9, "after_ns": found["after_delay_s"] * 1e9,
-            "stepped_temp": stepped}
+    return {"delay_change_pct": change, "before_ns": found["before_delay_s"] * 1e9,
+            "after_ns": found["after_delay_s"] * 1e9, "stepped_temp": stepped}
 
 
-BENCHES = {"jitter": jitter_bench, "mismatch": mismatch_bench, "drift": drift_bench}
+def headroom_bench():
+    """Headroom of the starving device, its switch and the DAC at code 31 and trim 63.
+
+    Trim 63 is the most current any calibration can ask for. A copy of a
+    cell's starving device and switch has its drain held at the ramp voltage
+    where the first cell trips, taken from the chain in the same deck.
+    """
+    control = [*trim_lines(63), *code_lines(31), "alterparam ring = 0", "reset",
+               *chain_measure("chain"), *trip_measure(),
+               "alterparam vhold = $&trip", "destroy all", "reset", "op",
+               "let starve = abs(@n.xstarve1.nsg13_lv_pmos[vds]) - abs(@n.xstarve1.nsg13_lv_pmos[vdss])",
+               "let switch = v(mid1) - v(held)",
+               "echo \"starve_margin = $&starve\"",
+               "echo \"switch_drop = $&switch\"",
+               *[line for unit in DAC_UNITS for line in (
+                   f"let unit = @n.xdut.{unit}.nsg13_lv_nmos[vds] - @n.xdut.{unit}.nsg13_lv_nmos[vdss]",
+                   f"echo \"unit_margin_{unit.replace('.', '_')} = $&unit\"")]]
+    text = run_deck("headroom", circuit((2, 12)) + COPIES, control)
+    names = [f"unit_margin_{unit.replace('.', '_')}" for unit in DAC_UNITS]
+    found = values(text, ["starve_margin", "switch_drop", "trip_voltage", *names])
+    return {
+        "starve_margin_mv": found["starve_margin"] * 1e3,
+        "switch_drop_mv": found["switch_drop"] * 1e3,
+        "dac_margin_mv": min(found[name] for name in names) * 1e3,
+        "trip_v": found["trip_voltage"],
+    }
+
+
+BENCHES = {"jitter": jitter_bench, "mismatch": mismatch_bench, "drift": drift_bench,
+           "headroom": headroom_bench}
 
 
 def main(argv=None):

@@ -19,6 +19,9 @@ TRIM_CODES = 1 << TRIM_BITS
 # fast corners' ring periods at that chain delay.
 TARGET_PERIOD = 3.08e-9
 
+# Largest trim step of the code-0 delay, as a share
+TRIM_STEP = 0.0087
+
 
 def window_count(period, window=WINDOW):
     """Edges that the rising and falling counters see together in one window."""
@@ -43,32 +46,42 @@ def search(count_of_trim, target):
 
 # ---------------------------------------------------------------- trim sweep figures
 
-def trim_figures(trims, delays, periods, target=None):
-    """Figures of a sweep over every trim code at code 0."""
+# Adjacent trim pairs at which the ring is timed: every carry into bit 3 or
+# above, where the DAC's steps can be smallest, and the top of the range,
+# where the nominal relative step is smallest.
+RING_PAIRS = [(7, 8), (15, 16), (23, 24), (31, 32), (39, 40), (47, 48), (55, 56), (62, 63)]
+
+
+def delay_figures(trims, delays):
+    """Step and range of the code-0 delay over every trim code."""
     trims = np.asarray(trims)
     delays = np.asarray(delays, dtype=float)
-    periods = np.asarray(periods, dtype=float)
     if trims.size != TRIM_CODES or not np.array_equal(np.sort(trims), np.arange(TRIM_CODES)):
         raise WaveError(f"the sweep must hold each of the {TRIM_CODES} trim codes once")
-    if delays.shape != trims.shape or periods.shape != trims.shape:
-        raise WaveError("trims, delays and periods differ in length")
-    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(periods))):
-        raise WaveError("a delay or period is missing")
-    order = np.argsort(trims)
-    delays, periods = delays[order], periods[order]
-
-    delay_steps = (delays[:-1] - delays[1:]) / delays[:-1]
-    period_steps = (periods[:-1] - periods[1:]) / periods[:-1]
-    counts = np.array([window_count(period) for period in periods])
-    result = {
-        "max_step_pct": float(np.max(np.abs(delay_steps)) * 100),
-        "min_step_pct": float(np.min(delay_steps) * 100),
+    if delays.shape != trims.shape:
+        raise WaveError("trims and delays differ in length")
+    if not np.all(np.isfinite(delays)):
+        raise WaveError("a delay is missing")
+    delays = delays[np.argsort(trims)]
+    steps = (delays[:-1] - delays[1:]) / delays[:-1]
+    return {
+        "max_step_pct": float(np.max(np.abs(steps)) * 100),
+        "min_step_pct": float(np.min(steps) * 100),
         "slowest_ns": float(delays[0] * 1e9),
         "fastest_ns": float(delays[-1] * 1e9),
-        "step_over_count_lsb": float(np.min(period_steps * counts[:-1])),
     }
-    if target is not None:
-        trim = search(lambda code: counts[code], target)
-        result["cal_trim"] = trim
-        result["cal_delay_ns"] = float(delays[trim] * 1e9)
-    return result
+
+
+def count_resolution(periods):
+    """Smallest relative ring-period step over the timed pairs, in counts of a window.
+
+    periods maps a trim code to its ring period. One count of a window is
+    1/N of the period, with N the window count at the lower trim of a pair.
+    """
+    ratios = []
+    for low, high in RING_PAIRS:
+        if low not in periods or high not in periods:
+            raise WaveError(f"no ring period at trim {low if low not in periods else high}")
+        step = (periods[low] - periods[high]) / periods[low]
+        ratios.append(step * window_count(periods[low]))
+    return float(min(ratios))

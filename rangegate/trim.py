@@ -2,17 +2,17 @@
 # trim.py
 # Figures of the trim sweep testbench
 # ----------------------------------------------------------------
-"""Reads trim_0.dat .. trim_63.dat in $SIGNOFF_DIR and prints the trim figures."""
+"""Reads chain_N.dat and ring_N.dat in $SIGNOFF_DIR and prints the trim figures."""
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .calibration import TRIM_CODES, target_count, trim_figures
+from .calibration import RING_PAIRS, TRIM_CODES, count_resolution, delay_figures
 from .waves import WaveError, column, crossings, first_after, read_table
 
-RING_FROM = 150e-9
+RING_FROM = 30e-9
 
 
 def chain_delay(time, trigger, out, vdd):
@@ -26,7 +26,7 @@ def chain_delay(time, trigger, out, vdd):
     return float(out_falls[0] - trigger_falls[0])
 
 
-def mean_period(time, clock, vdd, start=RING_FROM, least=10):
+def mean_period(time, clock, vdd, start=RING_FROM, least=8):
     rises = first_after(crossings(time, clock, 0.5 * vdd, "rise"), start)
     if rises.size < least + 1:
         raise WaveError(f"only {rises.size} ring edges after {start * 1e9:.0f} ns, need {least + 1}")
@@ -37,19 +37,23 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    delays, periods = [], []
+    delays, periods = [], {}
     try:
         for code in range(TRIM_CODES):
-            table = read_table(folder / f"trim_{code}.dat")
-            time = column(table, "time")
-            delays.append(chain_delay(time, column(table, "v(trig_source)"), column(table, "v(out)"), vdd))
-            periods.append(mean_period(time, column(table, "v(ring_clk)"), vdd))
-        result = trim_figures(np.arange(TRIM_CODES), delays, periods, target=target_count())
+            table = read_table(folder / f"chain_{code}.dat")
+            delays.append(chain_delay(column(table, "time"), column(table, "v(trig_source)"),
+                                      column(table, "v(out)"), vdd))
+        for code in sorted({trim for pair in RING_PAIRS for trim in pair}):
+            table = read_table(folder / f"ring_{code}.dat")
+            periods[code] = mean_period(column(table, "time"), column(table, "v(ring_clk)"), vdd)
+        result = delay_figures(np.arange(TRIM_CODES), delays)
+        result["step_over_count_lsb"] = count_resolution(periods)
     except WaveError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     for code in range(TRIM_CODES):
-        print(f"trim {code:2d}  delay {delays[code] * 1e9:.4f} ns  period {periods[code] * 1e9:.4f} ns")
+        period = f"  period {periods[code] * 1e9:.4f} ns" if code in periods else ""
+        print(f"trim {code:2d}  delay {delays[code] * 1e9:.4f} ns{period}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

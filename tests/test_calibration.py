@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from rangegate.calibration import search, trim_figures, window_count
+from rangegate.calibration import count_resolution, delay_figures, search, window_count
 from rangegate.waves import WaveError
 
 
@@ -29,52 +29,80 @@ def test_search_with_nothing_under_target():
 def sweep(delay0=3.6e-9, ratio=1.6):
     trims = np.arange(64)
     scale = 1 + trims * (ratio - 1) / 63
-    return trims, delay0 / scale, 1.03 * delay0 / scale
+    return trims, delay0 / scale
 
 
-def test_trim_figures_known_answers():
-    trims, delays, periods = sweep()
-    result = trim_figures(trims, delays, periods)
+def test_delay_figures_known_answers():
+    trims, delays = sweep()
+    result = delay_figures(trims, delays)
     assert result["slowest_ns"] == pytest.approx(3.6)
     assert result["fastest_ns"] == pytest.approx(3.6 / 1.6)
     first_step = 1 - 1 / (1 + 0.6 / 63)
     assert result["max_step_pct"] == pytest.approx(first_step * 100, rel=1e-6)
     last_step = 1 - (1 + 62 * 0.6 / 63) / (1 + 0.6)
-    count_at_62 = window_count(periods[62])
-    assert result["step_over_count_lsb"] <= last_step * count_at_62 + 1e-9
+    assert result["min_step_pct"] == pytest.approx(last_step * 100, rel=1e-6)
 
 
-def test_trim_figures_shuffled_input_same_answer():
-    trims, delays, periods = sweep()
+def test_delay_figures_shuffled_input_same_answer():
+    trims, delays = sweep()
     order = np.random.default_rng(3).permutation(64)
-    assert trim_figures(trims[order], delays[order], periods[order]) == trim_figures(trims, delays, periods)
+    assert delay_figures(trims[order], delays[order]) == delay_figures(trims, delays)
 
 
 def test_largest_step_found_wherever_it_lies():
-    trims, delays, periods = sweep()
+    trims, delays = sweep()
     for where in (5, 50):
         bumped = delays.copy()
         bumped[where + 1:] *= 0.98
-        assert trim_figures(trims, bumped, periods)["max_step_pct"] > 2.0
+        assert delay_figures(trims, bumped)["max_step_pct"] > 2.0
 
 
-def test_calibrated_trim_from_target():
-    trims, delays, periods = sweep()
-    target = window_count(periods[40])
-    result = trim_figures(trims, delays, periods, target=target)
-    assert result["cal_trim"] >= 40
-    assert window_count(periods[result["cal_trim"]]) <= target
+def test_rising_step_counts_as_largest():
+    trims, delays = sweep()
+    bumped = delays.copy()
+    bumped[40] *= 1.05
+    assert delay_figures(trims, bumped)["max_step_pct"] > 4.0
+    assert delay_figures(trims, bumped)["min_step_pct"] < -4.0
 
 
 @pytest.mark.parametrize("cut", ["short", "nan", "duplicate"])
-def test_trim_figures_bad_input(cut):
-    trims, delays, periods = sweep()
+def test_delay_figures_bad_input(cut):
+    trims, delays = sweep()
     if cut == "short":
-        trims, delays, periods = trims[:-1], delays[:-1], periods[:-1]
+        trims, delays = trims[:-1], delays[:-1]
     elif cut == "nan":
         delays[7] = np.nan
     else:
         trims = trims.copy()
         trims[3] = 4
     with pytest.raises(WaveError):
-        trim_figures(trims, delays, periods)
+        delay_figures(trims, delays)
+
+
+def ring_periods(top=3.1e-9):
+    trims = np.arange(64)
+    periods = top * 1.6 / (1 + trims * 0.6 / 63)
+    return {int(trim): float(period) for trim, period in zip(trims, periods)}
+
+
+def test_count_resolution_known_answer():
+    # A constant relative step of 0.6%: the pair with the fewest counts,
+    # the longest period (7, 8), gives the smallest ratio.
+    periods = {trim: 4.0e-9 * 0.994 ** trim for trim in range(64)}
+    assert window_count(periods[7]) == 208
+    assert count_resolution(periods) == pytest.approx(0.006 * 208)
+
+
+@pytest.mark.parametrize("pair", [(15, 16), (47, 48)])
+def test_count_resolution_finds_a_short_step_anywhere(pair):
+    periods = ring_periods()
+    low, high = pair
+    periods[high] = periods[low] * (1 - 0.001)
+    assert count_resolution(periods) == pytest.approx(0.001 * window_count(periods[low]))
+
+
+def test_count_resolution_missing_pair():
+    periods = ring_periods()
+    del periods[32]
+    with pytest.raises(WaveError, match="trim 32"):
+        count_resolution(periods)

@@ -44,8 +44,14 @@ def test_chain_delay_missing_output():
 
 
 def test_mean_period():
-    grid, clock = clock_wave([3.1e-9] * 80, 20e-9, 280e-9)
+    grid, clock = clock_wave([2.0e-9] * 5 + [3.1e-9] * 20, 12e-9, 80e-9)
     assert mean_period(grid, clock, VDD) == pytest.approx(3.1e-9, rel=1e-4)
+
+
+def test_mean_period_too_few_edges():
+    grid, clock = clock_wave([3.1e-9] * 8, 12e-9, 80e-9)
+    with pytest.raises(WaveError, match="ring edges"):
+        mean_period(grid, clock, VDD)
 
 
 def test_startup_known():
