@@ -153,7 +153,7 @@ COPIES = [
     "XSTARVE2 mid2 xdut.vstarve vdd vdd sg13_lv_pmos w=30u l=1u ng=6 as=6.8p ad=5.1p ps=42.72u pd=32.04u",
     "XSWITCH2 sense 0 mid2 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=2.72p ps=8.68u pd=17.36u",
     "RSENSE sense held 1 noisy=0",
-    "VHOLD held 0 {vhold}",
+    "VHOLD held 0 dc {vhold} ac 1",
 ]
 
 
@@ -168,8 +168,8 @@ def code_lines(code):
 def trip_measure():
     """Control lines that take the ramp voltage at which the first cell trips."""
     return [
-        "meas tran sense_rise when v(xdut.xchain.xcell1.sense)=$&vh rise=1",
-        "meas tran trip find v(xdut.xchain.xcell1.ramp) at=sense_rise",
+        "meas tran sense_fall when v(xdut.xchain.xcell1.sense)=$&vh fall=1",
+        "meas tran trip find v(xdut.xchain.xcell1.ramp) at=sense_fall",
         "echo \"trip_voltage = $&trip\"",
     ]
 
