@@ -68,7 +68,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alterparam trim0 = $&bit0
   reset
   tran 1n 20n
-  wrdata chain_$code.dat v(trig_source) v(out)
+  wrdata chain_$code v(trig_source) v(out)
   destroy all
 end
 alterparam ring = 1
@@ -87,7 +87,7 @@ foreach code 7 8 15 16 23 24 31 32 39 40 47 48 55 56 62 63
   alterparam trim0 = $&bit0
   reset
   tran 1n 70n
-  wrdata ring_$code.dat v(ring_clk)
+  wrdata ring_$code v(ring_clk)
   destroy all
 end
 .endc

@@ -14,10 +14,13 @@ WINDOW = WINDOW_CYCLES * REF_PERIOD
 TRIM_BITS = 6
 TRIM_CODES = 1 << TRIM_BITS
 
-# Ring period whose window count is the target. The chain's code-0 delay is
-# 3.0 ns when the ring runs at this period, taken as the mean of the slow and
-# fast corners' ring periods at that chain delay.
-TARGET_PERIOD = 3.08e-9
+# Window count at which the search stops, the same as the logic's
+# TARGET_COUNT. It was set from the mean of the slow and fast corners' ring
+# periods at a chain delay of 3.0 ns. The search keeps a trim while its count
+# is at most the target, so it leaves the ring at or just above the period
+# whose count is one more.
+TARGET_COUNT = 235
+TARGET_PERIOD = 2 * WINDOW / (TARGET_COUNT + 1)
 
 # Largest trim step of the code-0 delay, as a share
 TRIM_STEP = 0.0087
@@ -28,10 +31,6 @@ def window_count(period, window=WINDOW):
     if not period > 0:
         raise WaveError(f"ring period must be positive, not {period}")
     return math.floor(2.0 * window / period + 1e-9)
-
-
-def target_count(target_period=TARGET_PERIOD):
-    return window_count(target_period)
 
 
 def search(count_of_trim, target):

@@ -40,11 +40,11 @@ def main(argv=None):
     delays, periods = [], {}
     try:
         for code in range(TRIM_CODES):
-            table = read_table(folder / f"chain_{code}.dat")
+            table = read_table(folder / f"chain_{code}")
             delays.append(chain_delay(column(table, "time"), column(table, "v(trig_source)"),
                                       column(table, "v(out)"), vdd))
         for code in sorted({trim for pair in RING_PAIRS for trim in pair}):
-            table = read_table(folder / f"ring_{code}.dat")
+            table = read_table(folder / f"ring_{code}")
             periods[code] = mean_period(column(table, "time"), column(table, "v(ring_clk)"), vdd)
         result = delay_figures(np.arange(TRIM_CODES), delays)
         result["step_over_count_lsb"] = count_resolution(periods)

@@ -106,3 +106,12 @@ def test_count_resolution_missing_pair():
     del periods[32]
     with pytest.raises(WaveError, match="trim 32"):
         count_resolution(periods)
+
+
+def test_logic_and_model_share_the_target():
+    import re
+    from pathlib import Path
+    from rangegate import calibration
+    rtl = (Path(__file__).resolve().parents[1] / "rtl/rangegate_cal.sv").read_text()
+    found = re.search(r"parameter\s+int\s+TARGET_COUNT\s*=\s*(\d+)", rtl)
+    assert found and int(found.group(1)) == calibration.TARGET_COUNT
