@@ -9,6 +9,8 @@ Range gate replica ring testbench
 
 .param trim5=1 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0
 
+.option method=gear reltol=1e-4
+
 * ---------------------------------------------------------------- supply and reference
 VDD  vdd 0 {vdd}
 IREF vdd iref 10u
@@ -52,7 +54,7 @@ XRING_LOAD ring_clk_buffered ring_clk vdd 0 sg13g2_buf_1
 set wr_singlescale
 set wr_vecnames
 save v(trig_source) v(out) v(ring_clk) v(enable_source)
-tran 20p 420n 0 50p
+tran 1n 420n 0 50p
 wrdata ring.dat v(trig_source) v(out) v(ring_clk) v(enable_source)
 .endc
 .end

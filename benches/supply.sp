@@ -7,6 +7,8 @@ Range gate supply current testbench
 .include $ROOT/spice/replica_ring.spice
 .include $ROOT/spice/rangegate_core.spice
 
+.option method=gear reltol=1e-4
+
 * ---------------------------------------------------------------- supply and reference
 VDD  vdd 0 {vdd}
 IREF vdd iref 10u

@@ -9,7 +9,11 @@ Range gate whole-circuit testbench
 .include $ROOT/spice/rangegate_logic.spice
 .include $ROOT/spice/rangegate_top.spice
 .include $ROOT/benches/top_stimulus.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
+
+* The calibration runs the ring for 3.6 us, which dominates the cost of this
+* testbench. reltol = 1e-3 with a 50 ps step limit halves it and moves ring
+* period and chain delay alike, by about -0.45%.
 
 * ---------------------------------------------------------------- supply and reference
 VDD  vdd 0 {vdd}
@@ -34,7 +38,7 @@ XLOAD out 0 cap_cmim w=6.3u l=6.3u
 
 .control
 save v(trig_source) v(out) v(cal_done) v(rst_n)
-tran 1n 14400n
+tran 1n 14400n 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata top.dat v(trig_source) v(out) v(cal_done) v(rst_n)

@@ -9,6 +9,8 @@ Range gate trim sweep testbench
 
 .param trim5=0 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0 ring=0
 
+.option method=gear reltol=1e-4
+
 * ---------------------------------------------------------------- supply and reference
 VDD  vdd 0 {vdd}
 IREF vdd iref 10u

@@ -26,7 +26,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PARENTS = ["delay_chain", "replica_ring", "rangegate_core"]
 
 # one unit of each group of the DAC units, in the schematic's names
-DAC_UNITS = ["xcode.xub0", "xcode.xu0_0", "xcode.xu1_0", "xcode.xu2_0", "xcode.xu3_0", "xcode.xu4_0",
+DAC_UNITS = ["xcode.xub", "xcode.xu0", "xcode.xu1", "xcode.xu2", "xcode.xu3", "xcode.xu4",
              "xtrim.xmf", "xtrim.xmt0", "xtrim.xmt5"]
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
@@ -144,17 +144,30 @@ def chain_measure(prefix):
     ]
 
 
-COPIES = [
-    "* Two copies of a cell's starving device and switch share the bias line",
-    "* and sink into one noiseless sense resistor, so the sense voltage is the",
-    "* summed starving current of the two cells of the chain.",
-    "XSTARVE1 mid1 xdut.vstarve vdd vdd sg13_lv_pmos w=30u l=1u ng=6 as=6.8p ad=5.1p ps=42.72u pd=32.04u",
-    "XSWITCH1 sense 0 mid1 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=2.72p ps=8.68u pd=17.36u",
-    "XSTARVE2 mid2 xdut.vstarve vdd vdd sg13_lv_pmos w=30u l=1u ng=6 as=6.8p ad=5.1p ps=42.72u pd=32.04u",
-    "XSWITCH2 sense 0 mid2 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=2.72p ps=8.68u pd=17.36u",
-    "RSENSE sense held 1 noisy=0",
-    "VHOLD held 0 dc {vhold} ac 1",
-]
+def device_params(name):
+    """Model and sizes of one device of the starved cell, read from its schematic."""
+    for line in (ROOT / "spice/starved_cell.spice").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].upper() == name:
+            return " ".join(fields[5:])
+    raise BenchError(f"no device {name} in spice/starved_cell.spice")
+
+
+def copies():
+    """Two copies of a cell's starving device and pull-up switch.
+
+    They share the bias line and sink into one noiseless sense resistor, so the
+    sense voltage is the summed starving current of the two cells of the chain.
+    """
+    starve, switch = device_params("XMS"), device_params("XMSW")
+    return [
+        f"XSTARVE1 mid1 xdut.vstarve vdd vdd {starve}",
+        f"XSWITCH1 sense 0 mid1 vdd {switch}",
+        f"XSTARVE2 mid2 xdut.vstarve vdd vdd {starve}",
+        f"XSWITCH2 sense 0 mid2 vdd {switch}",
+        "RSENSE sense held 1 noisy=0",
+        "VHOLD held 0 dc {vhold} ac 1",
+    ]
 
 
 def trim_lines(code):
@@ -189,7 +202,7 @@ def jitter_bench():
                "setplot noise1",
                "set wr_singlescale", "set wr_vecnames",
                "wrdata noise.dat onoise_spectrum"]
-    text = run_deck("jitter", circuit((2, 12)) + COPIES, control)
+    text = run_deck("jitter", circuit((2, 12)) + copies(), control)
     found = values(text, ["chain_delay_s", "chain_ramp_s", "cell_current", "trip_voltage"])
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     table = read_table(folder / "noise.dat")
@@ -266,7 +279,7 @@ def headroom_bench():
                *[line for unit in DAC_UNITS for line in (
                    f"let unit = @n.xdut.{unit}.nsg13_lv_nmos[vds] - @n.xdut.{unit}.nsg13_lv_nmos[vdss]",
                    f"echo \"unit_margin_{unit.replace('.', '_')} = $&unit\"")]]
-    text = run_deck("headroom", circuit((2, 12)) + COPIES, control)
+    text = run_deck("headroom", circuit((2, 12)) + copies(), control)
     names = [f"unit_margin_{unit.replace('.', '_')}" for unit in DAC_UNITS]
     found = values(text, ["starve_margin", "switch_drop", "trip_voltage", *names])
     return {

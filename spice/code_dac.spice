@@ -14,62 +14,29 @@ XDC1    VDD      VSTARVE  VDD     VDD  sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=
 XDC2    VDD      VSTARVE  VDD     VDD  sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XDC3    VDD      VSTARVE  VDD     VDD  sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
-* base current, 11 units
-* Units are 2u by 4u (8 um2) for about 2% current sigma at Vdsat near 0.15 V.
+* Units are 2u by 4u fingers (8 um2) for about 2% current sigma at Vdsat
+* near 0.15 V. Each weight is one instance of its unit fingers, so its
+* mismatch draw scales with its whole area as its units in parallel would.
 * The base switch is always on so the base sees the drop of a bit switch.
-XUB0    BASE     VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XUB1    BASE     VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XUB2    BASE     VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XUB3    BASE     VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XUB4    BASE     VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XUB5    BASE     VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XUB6    BASE     VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XUB7    BASE     VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XUB8    BASE     VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XUB9    BASE     VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XUB10   BASE     VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* base current, 11 units
+XUB     BASE     VNM      VSS     VSS  sg13_lv_nmos w=22u l=4u ng=11 as=4.48p ad=4.48p ps=28.48u pd=28.48u
 XSB     VSTARVE  VDD      BASE    VSS  sg13_lv_nmos w=5.5u l=0.13u ng=11 as=1.12p ad=1.12p ps=10.48u pd=10.48u
 
 * bit 0, 1 unit
-XU0_0   TAIL0    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU0     TAIL0    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * bit 1, 2 units
-XU1_0   TAIL1    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XU1_1   TAIL1    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU1     TAIL1    VNM      VSS     VSS  sg13_lv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * bit 2, 4 units
-XU2_0   TAIL2    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XU2_1   TAIL2    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XU2_2   TAIL2    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XU2_3   TAIL2    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU2     TAIL2    VNM      VSS     VSS  sg13_lv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 * bit 3, 8 units
-XU3_0   TAIL3    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XU3_1   TAIL3    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XU3_2   TAIL3    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XU3_3   TAIL3    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XU3_4   TAIL3    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XU3_5   TAIL3    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XU3_6   TAIL3    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XU3_7   TAIL3    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU3     TAIL3    VNM      VSS     VSS  sg13_lv_nmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 
 * bit 4, 16 units
-XU4_0   TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XU4_1   TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XU4_2   TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XU4_3   TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XU4_4   TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XU4_5   TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XU4_6   TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XU4_7   TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XU4_8   TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XU4_9   TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XU4_10  TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XU4_11  TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XU4_12  TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XU4_13  TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XU4_14  TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XU4_15  TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XU4     TAIL4    VNM      VSS     VSS  sg13_lv_nmos w=32u l=4u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
 
 * steering switches, 0.5u a unit for equal drops
 XSO0    VSTARVE  CODE0    TAIL0   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

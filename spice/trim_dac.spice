@@ -55,18 +55,8 @@ XIN5    TRIMB5   TRIM5    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102
 XPS     PSUM     PSUM     VDD     VDD  sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XPO     VNM      PSUM     VDD     VDD  sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-* VNM diode, eleven code DAC units
+* VNM diode, eleven code DAC unit fingers
 * Eleven rather than ten so that trim 25 gives 27 uA a cell at typical.
-XMN0    VNM      VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN1    VNM      VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN2    VNM      VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN3    VNM      VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN4    VNM      VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN5    VNM      VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN6    VNM      VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN7    VNM      VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN8    VNM      VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN9    VNM      VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN10   VNM      VNM      VSS     VSS  sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN     VNM      VNM      VSS     VSS  sg13_lv_nmos w=22u l=4u ng=11 as=4.48p ad=4.48p ps=28.48u pd=28.48u
 
 .ends trim_dac
