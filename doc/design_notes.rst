@@ -90,10 +90,19 @@ Chain bench, tt.
 10. Fixed delay scales more than planned
 ========================================
 
-The fixed delay of the buffers and restoring stages scales by about 1.7 at
-the slow corners and 0.6 at the fast ones, not by the 1.45 and 0.72 of the
-plan, and it is 0.40 ns at tt against 0.25 ns. Chain bench, all five
-corners.
+In the first cut the fixed delay of the buffers and restoring stages was
+0.40 ns at tt against 0.25 ns, and it scaled by about 1.7 at the slow corners
+and 0.6 at the fast ones, not by the 1.45 and 0.72 of the plan. The second
+cut widened the sensing inverter to 8 um / 8 um, skewed the next two
+restoring stages for the falling edge and sped up both buffers, which brought
+t_f to 0.245 ns at tt. Its spread from ss_cold (0.495 ns) to ff_hot
+(0.104 ns) is still 0.39 ns, against about 0.27 ns that code 31 can bear.
+Two causes remain. At ss_cold the thresholds add up to nearly the whole
+1.08 V, so the sensing inverter's gm at its trip point is a quarter of its
+value at tt. At each start, code 31 also puts more charge onto the ramp than
+code 0, from the starving device leaving triode and from the MID precharge
+that is still on as IN falls, and the fast corners show more of it. Chain
+bench with a bench diode, all five corners, before and after.
 
 11. Print step sets the time step
 =================================
@@ -111,3 +120,42 @@ reference edge, so eight settle cycles for the first bit would end the
 calibration at cycle 183. ring_en is taken from the first synchroniser stage,
 so the ring runs in the cycle before the sequencer starts, and the
 calibration ends at cycle 182. RTL testbench and co-simulation at tt.
+
+13. Re-arm from the second cell
+===============================
+
+The first cut fired the ring's one-shot from the output buffer copy, which
+put the buffer's delay inside the re-arm overhead E (0.42 ns at tt). The
+one-shot now fires on the second cell's falling output, the output buffer
+copy stays on that node as its load with 60 fF of MIM, and the chain carries
+a matching dummy load on DLY. E fell to 0.37 ns at tt, still above the
+plan's 0.15 ns, because the re-arm path holds about 0.29 ns of gates and the
+first cell runs 0.1 to 0.16 ns slower in the ring, where MID starts lower
+after the short pulse. Ring bench with the real bias path, all five corners.
+
+14. MID precharge strength
+==========================
+
+An 8 um precharge device on MID let the ramp jump 0.46 V in 100 ps at the
+start of a pass, because the device is still on as IN falls, and the ring
+period fell to 1.98 ns. The precharge is now a 4 um device behind a
+2 um / 2 um inverter, a compromise between the start-up charge and the
+recovery of MID within the ring's short re-arm pulse. Ring bench, tt.
+
+15. Pull-up switch width
+========================
+
+The 8 um pull-up switch dropped 144 mV at ss_cold, code 31 and trim 63,
+against 100 mV. It is now 20 um (four fingers), which drops 83 mV there.
+Headroom bench, ss_cold.
+
+16. Unit instances of the DACs
+==============================
+
+The code DAC first held each of its 53 units as an instance of its own. Every
+PSP device costs about 6 us of load time at each Newton iteration, and the
+whole circuit's testbench is dominated by the 3.6 us of running ring, so
+each weight is now one instance of its unit fingers. The kit scales the
+threshold mismatch of an instance with its whole area, so a weight of n
+unit fingers draws the same spread as n units in parallel; only the spread
+inside a weight, which a common-centroid layout averages, is lost.

@@ -31,27 +31,28 @@ are those of ``signoff/rangegate.toml``.
        the chain lacks. Calibration fixes the ring period, so code 0 moves by
        -(k - 1) E with gate speed k, up to 3.17 ns at ff_cold.
      - blocks delay_code0
-     - The ring holds copies of in_buffer, both cells and out_buffer, closed
-       by a one-shot that re-arms both cells at once and ends its pulse when
-       the first cell has re-armed. The target count is taken between the
-       slow and fast periods. E is 0.42 ns at tt in the first cut, against
-       0.15 ns planned.
+     - The ring holds copies of in_buffer, both cells and out_buffer. A
+       one-shot fires on the second cell's falling output, re-arms both cells
+       at once and ends its pulse when the first cell has re-armed. The target
+       count (235) lies between the slow and fast periods. E is 0.37 ns at tt
+       against 0.15 ns planned (design note 13).
      - delay_code0 at five corners; the ring bench prints E (overhead_ns)
    * - R2
      - Four cells gave a fixed delay of 0.4 to 0.5 ns that moves by x1.45 and
        x0.72, so code 31 reached 1.11 to 1.2 ns at ss.
      - blocks delay_code31
-     - Two cells with long ramps and buffers kept short. The first cut still
-       has a fixed delay of 0.40 ns at tt and a wider corner spread than
-       planned (design note 10).
+     - Two cells with long ramps and buffers kept short. The fixed delay is
+       0.245 ns at tt, but its corner spread is 0.39 ns against about 0.27 ns
+       (design note 10), so code 31 still leaves its limits at ss_cold and
+       ff_hot.
      - delay_code31 at five corners; the top bench prints fixed_ns
    * - R3
      - One starving device over a 3.6:1 current range leaves the pull-up
        switch 0.08 V at code 31 at ss_cold, so the cell loses 10 to 20% of its
        current.
      - blocks delay_code31 at ss_cold
-     - Starving device of 30 um2 (W = 30 um, L = 1 um), DAC units and switches
-       sized for 50 mV of margin under VSTARVE.
+     - Starving device of 30 um2 (W = 30 um, L = 1 um), pull-up switch of
+       20 um, DAC units and switches sized for 50 mV of margin under VSTARVE.
      - rows headroom_starve, headroom_switch and headroom_dac at ss_cold,
        code 31, trim 63
    * - R4
@@ -74,8 +75,9 @@ are those of ``signoff/rangegate.toml``.
      - A restoring inverter small enough for an 18 fF node has a trip-point
        sigma of 8 mV, which puts the calibrated-delay sigma near 1.2%.
      - degrades mismatch
-     - First restoring inverter of 3 um / 0.27 um NMOS and 6 um / 0.27 um
-       PMOS, ramp node of about 90 fF with 54 fF of MIM.
+     - Sensing inverter of 8 um / 8 um at L = 0.13 um, trip-point sigma about
+       2.4 mV by hand from the kit's threshold mismatch weighted by gm, ramp
+       node with 55 fF of MIM.
      - mismatch row, 30 fixed-seed samples
    * - R7
      - A bare VSTARVE line is kicked by 5 to 11% of current when a starving

@@ -6,9 +6,10 @@
 
 Each bench writes one ngspice deck around the analog core into $SIGNOFF_DIR,
 including $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs it once, and prints its
-figures. None of them runs the trim search, which costs minutes of ring
-simulation. Each takes the trim code that bounds its figure instead, or a
-ratio that the search does not change, and says so.
+figures. None of them runs the trim search on the ring, which costs minutes
+of ring simulation. Each searches the trim on the chain's own delay, takes
+the trim code that bounds its figure, or a ratio that the search does not
+change, and says so.
 """
 import os
 import re
@@ -187,14 +188,32 @@ def trip_measure():
     ]
 
 
-def jitter_bench():
-    """Jitter estimate at code 0 and trim 0.
+def chain_search(target_delay=3.0e-9):
+    """Control lines of a successive-approximation search on the chain delay.
 
-    Trim 0 gives the least starving current that any calibration can leave,
-    and the estimate t_ramp * sigma_I / I falls as the current rises, so this
-    figure bounds the calibrated one at each corner.
+    It ends on the largest trim whose code-0 delay is still at least the
+    target, which is where the ring search leaves the chain to within the
+    tracking error of the ring, and at trim 63 where the range runs out.
     """
-    control = [*trim_lines(0), "alterparam ring = 0", "reset", *chain_measure("chain"), *trip_measure(),
+    lines = ["set trim_code = 0"]
+    for bit in (32, 16, 8, 4, 2, 1):
+        lines += [f"let trial = $trim_code + {bit}", "set trial_code = \"$&trial\""]
+        for position in range(5, -1, -1):
+            lines += [f"let trim_bit = floor($trial_code/{1 << position}) % 2",
+                      f"alterparam trim{position} = $&trim_bit"]
+        lines += ["reset", *chain_measure("trial"),
+                  f"if trial_delay >= {target_delay:.4e}", "  set trim_code = $trial_code", "end",
+                  "destroy all"]
+    lines.append("echo \"cal_trim = $trim_code\"")
+    for position in range(5, -1, -1):
+        lines += [f"let trim_bit = floor($trim_code/{1 << position}) % 2",
+                  f"alterparam trim{position} = $&trim_bit"]
+    return lines
+
+
+def jitter_bench():
+    """Jitter estimate at code 0 after a search of the trim on the chain delay."""
+    control = ["alterparam ring = 0", *chain_search(), "reset", *chain_measure("chain"), *trip_measure(),
                "let hold = trip/2", "alterparam vhold = $&hold", "destroy all", "reset", "op",
                "let cell_current = abs(i(vhold))/2",
                "echo \"cell_current = $&cell_current\"",
@@ -203,13 +222,14 @@ def jitter_bench():
                "set wr_singlescale", "set wr_vecnames",
                "wrdata noise.dat onoise_spectrum"]
     text = run_deck("jitter", circuit((2, 12)) + copies(), control)
-    found = values(text, ["chain_delay_s", "chain_ramp_s", "cell_current", "trip_voltage"])
+    found = values(text, ["cal_trim", "chain_delay_s", "chain_ramp_s", "cell_current", "trip_voltage"])
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     table = read_table(folder / "noise.dat")
     rms = jitter_rms(table["frequency"], table["onoise_spectrum"], found["cell_current"],
                      found["chain_ramp_s"])
     return {
         "rms_ps": rms * 1e12,
+        "trim": found["cal_trim"],
         "delay_ns": found["chain_delay_s"] * 1e9,
         "ramp_ns": found["chain_ramp_s"] * 1e9,
         "cell_current_ua": found["cell_current"] * 1e6,
