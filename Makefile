@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD   := build
 
-.PHONY: all setup rtl logic logic-bench logic-reset logic-flow stimulus run test pytest signoff pending clean
+.PHONY: all setup rtl logic logic-bench logic-reset logic-flow stimulus run test pytest signoff pending datasheet clean
 
 all: rtl
 
@@ -62,6 +62,8 @@ stimulus:
 # ---------------------------------------------------------------- main run
 run: setup rtl
 	$(SIGNOFF) sim signoff/rangegate.toml top --corner tt
+	@echo "== delay against code after calibration, tt, schematic"
+	@cat $(BUILD)/signoff/rangegate.sim.top/spec/top/tt/sweep.csv
 
 # ---------------------------------------------------------------- tests
 test: pytest signoff pending
@@ -78,6 +80,10 @@ signoff: setup rtl
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# ---------------------------------------------------------------- datasheet tables and plots
+datasheet:
+	$(PYTHON) -m rangegate.datasheet $(BUILD)/signoff/rangegate/spec
 
 clean:
 	rm -rf $(BUILD)

@@ -75,9 +75,43 @@ of the starving bias line (about 45 ns at code 0).
 4. Characteristics
 ==================
 
-CHARACTERISTICS
+.. include:: results.rst
+
+The delay against code after calibration and the code-0 delay against trim
+are plotted below from the same run (schematic).
+
+.. image:: plots/delay_vs_code.png
+
+.. image:: plots/trim_sweep.png
+
+The jitter figure is an estimate from .noise of the summed starving current
+of the two cells, integrated from 1 kHz to 500 MHz and scaled by the ramp
+time over the cell current. ngspice has no periodic noise analysis and its
+devices are silent in a transient, so the figure is not a transient jitter.
+It is taken at the trim where a search on the chain's own code-0 delay ends,
+not after the ring's search.
+
+The supply current is taken at trim 63, the most current any calibration can
+select, with code 31, a 20 MHz trigger, the reference clock running into the
+clock input buffer with an estimated load for the logic's clock pins, and the
+ring off. The logic's own switching current is not simulated.
+
+The mismatch figure is the spread of the calibrated code-0 delay over 30
+fixed-seed samples at tt, taken as the chain-to-ring ratio times the target
+period, lengthened by a share of one trim step drawn from each sample's
+seed.
 
 5. Verification
 ===============
 
-VERIFICATION
+Every row of the specification has a testbench in ``signoff/rangegate.toml``
+and is run at the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) by
+``signoff run``. The rows that are not met, and the parts not built yet,
+stand in ``signoff/pending`` with their best figure. No block has been drawn,
+so every figure comes from the schematic with estimated wire loads between
+blocks. The whole circuit runs with the calibration logic acting through
+d_cosim in Icarus, behind the kit's standard-cell buffers at transistor
+level.
+
+The following were not run: the crossings outside the five corners, any
+extracted layout, and the real-number model.

@@ -26,7 +26,17 @@ TRIG (50 ohm) -> in_buffer -> delay_chain (2 starved cells) -> out_buffer -> OUT
 
 ## Results
 
-RESULTS_TABLE
+All figures are schematic simulations in ngspice (no block is drawn yet) from
+RUN_NAME. The worst corner is given; the datasheet's results table lists every
+row, generated from the same run.
+
+| Row | Limit | Worst figure | Corner | Status |
+|---|---|---|---|---|
+ROWS
+
+CI time: CI_TIME. The whole-circuit testbench (top) takes TOP_TIME of CPU at
+each corner, most of it in the 3.6 us of running ring during calibration; the
+five corners run in parallel.
 
 ## Commands
 
