@@ -106,8 +106,10 @@ are those of ``signoff/rangegate.toml``.
        trigger low 45 ns of 50, leaves the line low and adds up to about
        138 ps, while every bench triggers only after quiet.
      - blocks delay_code0
-     - Not changed yet. The MID precharge (design note 7) makes each start
-       share the same charge.
+     - None needed in the circuit as built. The MID precharge (design note 7)
+       makes each start share the same charge, and the trains move the delay
+       by at most 7 ps from an isolated trigger (ff_hot, code 0), so the case
+       did not hold for this circuit.
      - the top bench fires 20 MHz trains of four triggers at codes 0 and 31,
        with the trigger low 45 ns and with it low 4 ns, and reports the worst
        delay in delay_code0 and delay_code31

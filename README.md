@@ -27,16 +27,57 @@ TRIG (50 ohm) -> in_buffer -> delay_chain (2 starved cells) -> out_buffer -> OUT
 ## Results
 
 All figures are schematic simulations in ngspice (no block is drawn yet) from
-RUN_NAME. The worst corner is given; the datasheet's results table lists every
-row, generated from the same run.
+`bash .ci/run` on a clean clone at commit 8ac3b30, which ended in
+`SIGNOFF OPEN`. The worst corner of each row is given. The rows below were
+written by `python3 -m rangegate.readme_table` from that run, and the
+datasheet's full results table by `make datasheet`.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-ROWS
+| function_typical | at most 0 | 0 | tt | met on the schematic |
+| function | at most 0 | 0 | tt | met on the schematic |
+| delay_code0 | at least 2.85, at most 3.15 | 3.453 ns | ss_cold | missed on the schematic |
+| cal_cycles | at most 200 | 181.36 cycles | ss_cold | met on the schematic |
+| monotonic | at least 0 | 16.146 ps | ss_hot | met on the schematic |
+| delay_code31 | at least 0.9, at most 1.1 | 1.287 ns | ss_cold | missed on the schematic |
+| trim_step | at most 1 | 0.89457 % | tt | met on the schematic |
+| trim_range_slow | at least 3 | 2.881 ns | ff_hot | missed on the schematic |
+| trim_range_fast | at most 3 | 3.4532 ns | ss_cold | missed on the schematic |
+| count_resolution | at least 1 | 0.90474 | ss_cold | missed on the schematic |
+| ring_startup | at most 100 | 65.743 ns | ff_hot | met on the schematic |
+| jitter | at most 8 | 5.4243 ps | ff_hot | met on the schematic |
+| jitter_stretch | at most 4 | 5.4243 ps | ff_hot | missed on the schematic (stretch) |
+| mismatch | at most 0.015 | 0.010614 | tt, sigma/mean of 30 samples | met on the schematic |
+| drift_stretch | at most 3 | 6.8734 % | ss_hot | missed on the schematic (stretch) |
+| supply_current | at most 250 | 134.14 uA | tt | met on the schematic |
+| model_agreement | at most 3 | not measured | - | not measured |
+| logic_bench | at most 0 | 0 | tt | met |
+| logic_reset | at most 0 | 0 | tt | met |
+| flow_setup | at least 0 | 0.2892 ns | tt | met |
+| flow_hold | at least 0 | 0.1306 ns | tt | met |
+| flow_violations | at most 0 | 0 | tt | met |
+| headroom_starve | at least 0 | 114.7 mV | ss_cold | met on the schematic |
+| headroom_switch | at most 100 | 83.446 mV | ss_cold | met on the schematic |
+| headroom_dac | at least 50 | 228.15 mV | ss_cold | met on the schematic |
 
-CI time: CI_TIME. The whole-circuit testbench (top) takes TOP_TIME of CPU at
-each corner, most of it in the 3.6 us of running ring during calibration; the
-five corners run in parallel.
+Rows that are not met stand in `signoff/pending` with their reasons. Code 0
+misses at ss_cold and both ends of the trim range miss, because the corners
+need a spread of starving current of about 1.8 against the trim's 1.6. Code 31
+misses at three corners, because the fixed delay of the buffers and restoring
+stages spreads 0.39 ns over the corners.
+
+In the same run `make test` took 1727 s on 8 cores. The whole-circuit
+testbench (top) took 1422 to 1670 s at each corner, with the five corners in
+parallel, most of it in the 3.6 us of running ring during calibration. On a
+machine with 2 cores the run takes about four times as long.
+
+## Using the IP
+
+The IP may be triggered from the rising edge of CAL_DONE on, which comes 182
+reference cycles after RST_N is released. A trigger must stay low for at least
+4.0 ns and high for at least 2.0 ns, because a rising trigger re-arms the chain
+at once. A code change settles within 250 ns. The datasheet gives the pins and
+the calibration sequence.
 
 ## Commands
 
