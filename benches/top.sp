@@ -22,7 +22,8 @@ IREF vdd iref 10u
 * ---------------------------------------------------------------- reference clock and reset
 VCLK clk_source 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
 RCLK clk_source clk_ref 50
-VRST rst_n 0 PWL(0 0 105n 0 105.1n {vdd})
+VRST rst_source 0 PWL(0 0 105n 0 105.1n {vdd})
+RRST rst_source rst_n 50
 
 * ---------------------------------------------------------------- trigger and code through 50 ohm
 RTRIG trig_source trig 50

@@ -66,11 +66,13 @@ CAL_DONE rises 182 reference cycles after reset release. The target count is
 3.2 Triggering
 --------------
 
-The chain may be triggered from the rising edge of CAL_DONE on. A trigger
+The chain may be triggered from 75 ns after the rising edge of CAL_DONE. The
+whole-circuit testbench fires its first trigger 73 ns after it. A trigger
 must stay low for at least 4.0 ns and high for at least 2.0 ns. A rising
 trigger re-arms the chain at once, so a shorter low pulse can lose its output
-edge at code 0. A code change settles within 250 ns, set by the time constant
-of the starving bias line (about 45 ns at code 0).
+edge at code 0. A code change must be followed by 250 ns before the next
+trigger, as in the testbench's code sweep. The starving bias line's time
+constant is about 44 ns at code 0 (DAC development bench, tt, schematic).
 
 4. Characteristics
 ==================
@@ -78,7 +80,7 @@ of the starving bias line (about 45 ns at code 0).
 .. include:: results.rst
 
 The delay against code after calibration and the code-0 delay against trim
-are plotted below from the same run (schematic).
+are plotted below from the same run (schematic), by ``make datasheet``.
 
 .. image:: plots/delay_vs_code.png
 

@@ -10,7 +10,12 @@ Range gate: design notes
 Each note gives the failure, its cause, the fix and the run that showed it.
 All runs are schematic simulations in ngspice at the corner named, through
 ``signoff sim`` on a development configuration that lists the same cells as
-``signoff/rangegate.toml``.
+``signoff/rangegate.toml``. The DAC bench, the chain bench and the block ring
+bench were development testbenches in which a bench current source into a
+PMOS diode stood in for the code DAC where the bias blocks were not in use.
+They are not kept in the repository, so their figures cannot be rerun from
+it. The ring bench with the real bias path, the trim bench and the headroom
+bench are those of ``signoff/rangegate.toml``.
 
 1. Trim range compressed by the mirrors
 =======================================
@@ -110,7 +115,11 @@ bench with a bench diode, all five corners, before and after.
 A print step of 20 ps in a transient forces a maximum time step of 20 ps and
 multiplies the cost of a run several times. Every transient uses a print
 step of 1 ns. A step of 1 ns with no maximum and reltol = 1e-3 moved the chain
-delay by 60 ps, so reltol stays at 1e-4. Ring bench, tt.
+delay by 60 ps, so the testbenches keep reltol = 1e-4, except the
+whole-circuit testbench. It runs at reltol = 1e-3 with a 50 ps step limit,
+which moved the chain delay by -13 ps (-0.45%) and the ring period alike,
+and halves the cost of its 3.6 us of running ring. Ring bench, tt, with the
+first cut of the timing path.
 
 12. Reset synchroniser costs a cycle
 ====================================

@@ -50,20 +50,18 @@ def results_table(spec, run_name):
     return "\n".join(lines) + "\n"
 
 
-def sweep_plot(spec, path):
+def _axes():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    figure, axis = plt.subplots(figsize=(5.0, 3.2), dpi=100)
-    for corner in CORNERS:
-        sweep = spec / "top" / corner / "sweep.csv"
-        if not sweep.is_file():
-            continue
-        data = np.loadtxt(sweep, delimiter=",", skiprows=1)
-        axis.plot(data[:, 0], data[:, 1], marker=".", label=corner)
-    axis.set_xlabel("code")
-    axis.set_ylabel("delay (ns)")
-    axis.set_title("Delay after calibration, schematic")
+    return plt.subplots(figsize=(5.0, 3.2), dpi=100)
+
+
+def _save(figure, axis, xlabel, ylabel, title, path):
+    import matplotlib.pyplot as plt
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()
@@ -71,11 +69,19 @@ def sweep_plot(spec, path):
     plt.close(figure)
 
 
+def sweep_plot(spec, path):
+    figure, axis = _axes()
+    for corner in CORNERS:
+        sweep = spec / "top" / corner / "sweep.csv"
+        if not sweep.is_file():
+            continue
+        data = np.loadtxt(sweep, delimiter=",", skiprows=1)
+        axis.plot(data[:, 0], data[:, 1], marker=".", label=corner)
+    _save(figure, axis, "code", "delay (ns)", "Delay after calibration, schematic", path)
+
+
 def trim_plot(spec, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    figure, axis = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    figure, axis = _axes()
     for corner, vdd in CORNERS.items():
         folder = spec / "trim" / corner
         if not (folder / "chain_0").is_file():
@@ -87,14 +93,7 @@ def trim_plot(spec, path):
                                       column(table, "v(out)"), vdd) * 1e9)
         axis.plot(range(64), delays, label=corner)
     axis.axhline(3.0, color="black", linewidth=0.8)
-    axis.set_xlabel("trim code")
-    axis.set_ylabel("code-0 delay (ns)")
-    axis.set_title("Trim range, schematic")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    _save(figure, axis, "trim code", "code-0 delay (ns)", "Trim range, schematic", path)
 
 
 def main(argv=None):

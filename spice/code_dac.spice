@@ -50,7 +50,7 @@ XSD3    VDD      CODEB3   TAIL3   VSS  sg13_lv_nmos w=4u l=0.13u ng=8 as=0.91p a
 XSO4    VSTARVE  CODE4    TAIL4   VSS  sg13_lv_nmos w=8u l=0.13u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u
 XSD4    VDD      CODEB4   TAIL4   VSS  sg13_lv_nmos w=8u l=0.13u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u
 
-* complement inverters
+* complement inverters, minimum size for a static steering gate
 XIP0    CODEB0   CODE0    VDD     VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XIN0    CODEB0   CODE0    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XIP1    CODEB1   CODE1    VDD     VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u

@@ -11,13 +11,16 @@ XCELA VDD VSS RIN_B A_OUT VSTARVE PULSE starved_cell
 XCELB VDD VSS A_OUT B_OUT VSTARVE PULSE starved_cell
 XOUTB VDD VSS B_OUT X out_buffer
 XCX   X VSS cap_cmim w=6.26u l=6.26u
+* The MIM is the 60 fF output load, so the buffer copy loads cell B as
+* the chain's buffer loads its second cell.
 
 * Re-arm from the second cell's output, not from the output buffer
 * copy. The buffer's delay then overlaps the re-arm and comes off the
 * overhead, which calibration cannot follow over corners.
 XSHOT VDD VSS B_OUT A_OUT RING_EN PULSE ring_oneshot
 
-* clock tap after the first cell
+* clock tap after the first cell, small so that it barely loads A_OUT,
+* sized to drive one kit buffer input
 XMTN1 TAP      A_OUT VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMTP1 TAP      A_OUT VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMTN2 RING_CLK TAP   VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

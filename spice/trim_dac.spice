@@ -37,7 +37,7 @@ XSD4    VDD      TRIMB4   TAIL4   VSS  sg13_lv_nmos w=4.8u l=0.13u ng=16 as=1.00
 XSO5    PSUM     TRIM5    TAIL5   VSS  sg13_lv_nmos w=9.6u l=0.13u ng=32 as=1.914p ad=1.824p ps=22.96u pd=21.76u
 XSD5    VDD      TRIMB5   TAIL5   VSS  sg13_lv_nmos w=9.6u l=0.13u ng=32 as=1.914p ad=1.824p ps=22.96u pd=21.76u
 
-* complement inverters
+* complement inverters, minimum size for a static steering gate
 XIP0    TRIMB0   TRIM0    VDD     VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XIN0    TRIMB0   TRIM0    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XIP1    TRIMB1   TRIM1    VDD     VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
