@@ -1,18 +1,9 @@
 * ----------------------------------------------------------------
 * code_dac.spice
-* Five-bit starving current DAC and VSTARVE diode
+* Five-bit starving current DAC
 * ----------------------------------------------------------------
 
 .subckt code_dac VDD VSS VNM CODE4 CODE3 CODE2 CODE1 CODE0 VSTARVE
-
-* output diode, half a starving device
-XPD     VSTARVE  VSTARVE  VDD     VDD  sg13_lv_pmos w=15u l=1u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
-
-* decoupling to VDD, 8.4 pF in inversion
-XDC0    VDD      VSTARVE  VDD     VDD  sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XDC1    VDD      VSTARVE  VDD     VDD  sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XDC2    VDD      VSTARVE  VDD     VDD  sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XDC3    VDD      VSTARVE  VDD     VDD  sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * Units are 2u by 4u fingers (8 um2) for about 2% current sigma at Vdsat
 * near 0.15 V. Each weight is one instance of its unit fingers, so its

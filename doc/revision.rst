@@ -1,0 +1,121 @@
+.. ----------------------------------------------------------------
+.. revision.rst
+.. Plan of the second build: cell, bias and trim
+.. ----------------------------------------------------------------
+
+=========================================
+Range gate: plan of the second build
+=========================================
+
+1. Starting point
+=================
+
+The first build calibrates and gives one output edge per trigger at all five
+corners, but code 0 reaches 3.45 ns at ss_cold, code 31 spans 0.85 to
+1.29 ns and both ends of the trim range miss. Its schematic runs gave the
+figures below at trim 32 (codes 0 and 31).
+
+========= ======================= ============ ================= ===============
+Corner    ramp 50 ps after IN_B    trip         ramp time, cell 1 restoring stages
+========= ======================= ============ ================= ===============
+tt        0.245 and 0.351 V        0.59, 0.63 V 1.292, 0.327 ns   0.125, 0.084 ns
+ss_cold   0.125 and 0.202 V        0.57, 0.63 V 1.723, 0.500 ns   0.233, 0.128 ns
+ff_hot    0.351 and 0.483 V        0.63, 0.65 V 1.066, 0.237 ns   0.051, 0.055 ns
+========= ======================= ============ ================= ===============
+
+The step at the start of the ramp comes from the precharge device of the
+node between the starving device and the pull-up switch (MID), which is still
+on for an inverter delay while the switch opens, and from MID's charge. The
+re-arm overhead of the ring E is 0.33 to 0.50 ns, the fixed delay t_f spreads
+0.39 ns over the corners, and the mirrors lose 13% of current at ss_cold. A
+linear trim spans 1.6 against the 1.8 to 1.95 that the first build needs.
+
+2. Starved cell
+===============
+
+The cell keeps its order of devices: the starving PMOS (gate VSTARVE) from
+VDD to MID, the pull-up PMOS switch (gate IN) from MID to the ramp node, an
+NMOS reset on the ramp (gate IN) and an NMOS re-arm device on the ramp (gate
+REARM). The changes are listed below.
+
+1. The MID precharge device and its inverter are removed. While IN is high the
+   switch is off and the starving device itself lifts MID to VDD, so no
+   device acts on MID while the switch opens. MID then shares a fixed
+   fraction of VDD onto the ramp, C_MID VDD / (C_MID + C_RAMP), which scales
+   with the supply as the trip point nearly does.
+2. The ramp capacitor grows to about 150 fF of MIM (10 um by 10 um), so that
+   MIM dominates the ramp node. MID is kept near 30 fF (the starving device's
+   drain and overlap, the switch's source), which puts the share near
+   0.17 VDD, 0.18 V at 1.08 V and 0.22 V at 1.32 V, a timed swing of 0.39 to
+   0.43 V against a trip near 0.57 to 0.65 V.
+3. The sensing stage is an inverter skewed towards a low trip, with an
+   input capacitance under 20 fF including its Miller share, and keeps a gain
+   at the trip at 1.08 V and -20 C that limits the slowdown of the restoring
+   stages to 1.5 times typical. Two more inverters restore the edge.
+4. Current per cell at code 0 follows from Q = C V: 180 fF over 0.41 V in a
+   ramp of (3.0 - 0.25) / 2 = 1.37 ns needs about 54 uA, and code 31 about
+   206 uA (B = 11, ratio 42 / 11). The starving device grows to about
+   60 um by 0.6 um (36 um2), overdrive at most 0.1 V at code 0.
+5. The pull-up switch stays on the ramp side and drops at most 0.1 V at
+   code 31, trim 63, ss_cold, about 20 um wide.
+6. The VSTARVE diode moves out of the code DAC into a leaf of its own with the
+   decoupling, at a quarter of the starving device's width (at least 10 pF
+   kept on VSTARVE). The diode then carries about 52 uA at code 31, and the
+   code DAC keeps its unit size and base of 11 units.
+
+3. Replica ring
+===============
+
+The ring keeps copies of the input buffer, both cells and the output buffer,
+and re-arms both cells at once from the second cell's falling output. E falls
+to about 0.2 ns at tt with a spread under 0.12 ns over the corners through a
+one-shot of two gates rather than three, a re-arm device that empties the
+ramp's 180 fF within 0.1 ns (about 3 um at 0.13 um), and a RING_CLK tap
+through a minimum inverter pair that loads the first cell's output as the
+chain's matching dummy does. The four starved cells (chain two, ring two)
+become one leaf with the ports of both paths, so that they can be drawn
+interleaved and extracted as one netlist.
+
+4. Bias and trim law
+====================
+
+The mirrors between IREF and the starving device fall from four to three,
+and each mirror's output drain sits near its diode's voltage. The trim law
+changes from a linear sum to a ratio: the bias input diode holds B_T - t unit
+fingers and its output A_T + t, both switched by the six trim bits with the
+same binary weights, so
+
+    I(t) = I_REF (A_T + t) / (B_T - t).
+
+Each step multiplies the current by about 1 + 1 / (A_T + t) + 1 / (B_T - t),
+which is nearly constant. With A_T = 160 and B_T = 280 the range I(63) / I(0)
+is 1.80 and the step lies between 0.91% (middle) and 0.98% (trim 0) of
+current, or about 0.82 to 0.88% of delay with the fixed delay near 10% of the
+code-0 delay. The law is monotonic by construction, because each trim bit
+adds fingers to the output and removes the same number from the input.
+Typical lands near trim 32, the centre of a range of 0.75 to 1.34 times
+typical current.
+
+5. Calibration
+==============
+
+The sequence of the first build stays: 2 start cycles, 6 bits of 8 settle
+cycles, a 20-cycle window and one decision, 6 release cycles, 182 cycles in
+all. One count is 3.1 / (2 x 400) = 0.39% of the period, and the smallest
+trim step of the period is near 0.78%, a count resolution near 2. The
+VSTARVE line settles through the diode's gm with at least 10 pF kept. The
+diode carries 13.5 uA at code 0 with a gm near 0.2 mS, a time constant near
+50 ns, and the error averaged over the window after the MSB step must stay
+under 0.2 LSB. Where it does not, the diode's gm is raised by a larger share
+of the starving current, within the supply budget. The target count is set
+again from the new ring periods. ring_clk is constrained at the fastest ring
+period that the search can reach (trim 63 at ff_cold) with 20% margin.
+
+6. Supply budget
+================
+
+At typical, code 31, a 20 MHz trigger, the reference clock running and the
+ring off: the VSTARVE diode and the code DAC 52 uA, the trim and bias
+mirrors about 30 uA, IREF 10 uA, the ramps 2 x 180 fF x 1.2 V x 20 MHz =
+9 uA, switching and crowbar current about 15 uA and the logic about 10 uA,
+or about 126 uA against the limit of 250 uA and an aim of 200 uA.

@@ -1,0 +1,17 @@
+* ----------------------------------------------------------------
+* starve_diode.spice
+* VSTARVE diode and bias line decoupling
+* ----------------------------------------------------------------
+
+.subckt starve_diode VDD VSTARVE
+
+* output diode, half a starving device
+XPD     VSTARVE  VSTARVE  VDD     VDD  sg13_lv_pmos w=15u l=1u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+
+* decoupling to VDD, 8.4 pF in inversion
+XDC0    VDD      VSTARVE  VDD     VDD  sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XDC1    VDD      VSTARVE  VDD     VDD  sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XDC2    VDD      VSTARVE  VDD     VDD  sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XDC3    VDD      VSTARVE  VDD     VDD  sg13_lv_pmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+
+.ends starve_diode
