@@ -119,3 +119,41 @@ ring off: the VSTARVE diode and the code DAC 52 uA, the trim and bias
 mirrors about 30 uA, IREF 10 uA, the ramps 2 x 180 fF x 1.2 V x 20 MHz =
 9 uA, switching and crowbar current about 15 uA and the logic about 10 uA,
 or about 126 uA against the limit of 250 uA and an aim of 200 uA.
+
+7. Changes after review
+=======================
+
+A review of this plan by hand calculation (R21 to R28 in the design review)
+changed it as follows before any of it was built.
+
+1. The share of MID ends when MID falls to the pull-up switch's threshold,
+   so the step is C_MID (VDD - Vt_sw) / C_RAMP and moves with the corner. A
+   first schematic run of the cell without the precharge and with 150 fF of
+   MIM gave a step of 0.02 V (ss_cold), 0.05 V (tt) and 0.08 V (ff_hot) at
+   code 0, so the timed swing stays within 0.535 to 0.542 V (cell bench).
+   Typical is placed near trim 27 so that the range keeps about 10% of
+   margin at both ends.
+2. The switch is sized from its source-gate voltage with body effect at
+   code 31, trim 63, ss_cold, and the starving device keeps at least 0.1 V
+   of Vsd above Vdsat at the trip there.
+3. Each ramp start moves the starving device out of triode and kicks
+   VSTARVE by a charge near 34 fC, about 5% of current at a 50 ns line time
+   constant. The chain, triggered after quiet, and the free-running ring see
+   different kicks. Each cell gets a compensating MOS capacitor on VSTARVE
+   driven from the complement of IN, sized so that the residual kick stays
+   under 0.5 mV, and the kick is measured as the difference between an
+   isolated trigger and a trigger in a 20 MHz train.
+4. The VSTARVE diode is half the starving device's width (not a quarter), so
+   the line's time constant near 34 ns keeps the settling error after the
+   MSB step under 0.02 LSB. The supply budget becomes about 178 uA.
+5. The top three trim bits are thermometer-coded (seven segments), so the
+   step at trims 15 to 16, 31 to 32 and 47 to 48 swaps at most 15 units and
+   stays under 1% of delay at 3 sigma with a unit sigma near 2%.
+6. E is aimed near 0.15 ns. The target count is taken at the mean of the
+   slow and fast ring periods, offset by half a trim step so that the search
+   rounds to the nearest trim.
+7. The sensing stage is split to about 0.7 um2 of NMOS and 0.4 um2 of PMOS
+   gate within the 20 fF limit, a trip sigma near 2.9 mV, so that the
+   chain-to-ring ratio sigma stays near 0.9% with the trim step entering as
+   a quantization share (0.85% / sqrt 12).
+8. ring_clk is constrained from the fastest ring at trim 63, which is ff_hot.
