@@ -52,11 +52,12 @@ XIP5    TRIMB5   TRIM5    VDD     VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204
 XIN5    TRIMB5   TRIM5    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * summing mirror, 2u long against channel-length modulation
+* The output is twice the input, for a master current near 27 uA at trim 25.
 XPS     PSUM     PSUM     VDD     VDD  sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XPO     VNM      PSUM     VDD     VDD  sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XPO     VNM      PSUM     VDD     VDD  sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * VNM diode, eleven code DAC unit fingers
-* Eleven rather than ten so that trim 25 gives 27 uA a cell at typical.
+* Eleven rather than ten so that the base copies the diode 1:1.
 XMN     VNM      VNM      VSS     VSS  sg13_lv_nmos w=22u l=4u ng=11 as=4.48p ad=4.48p ps=28.48u pd=28.48u
 
 .ends trim_dac
