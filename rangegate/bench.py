@@ -2,7 +2,7 @@
 # bench.py
 # Command testbenches that calibrate before they measure
 # ----------------------------------------------------------------
-"""python3 -m rangegate.bench {jitter,mismatch,drift,headroom}
+"""python3 -m rangegate.bench {jitter,headroom}
 
 Each bench writes one ngspice deck around the analog core into $SIGNOFF_DIR,
 including $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs it once, and prints its
@@ -17,9 +17,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 
-from . import calibration
 from .jitter import jitter_rms
 from .waves import WaveError, read_table
 
@@ -236,52 +234,6 @@ def jitter_bench():
     }
 
 
-def mismatch_bench():
-    """Calibrated code-0 delay of one mismatch sample, from the chain-to-ring ratio.
-
-    The ring and the chain run at the first trial trim. The search moves the
-    ring to the target period and the chain with it, so the calibrated delay
-    is the ratio times the target period, lengthened by a share of one trim
-    step drawn from the sample's seed (the search stops at or above the
-    target period, within one step).
-    """
-    control = [
-        "alterparam ring = 0", "reset", *chain_measure("chain"), "destroy all",
-        "alterparam ring = 1", "reset",
-        "tran 1n 110n",
-        "let vh = 0.5*v(vdd)[0]",
-        "meas tran ring_a when v(ring_clk)=$&vh rise=1 td=50n",
-        "meas tran ring_b when v(ring_clk)=$&vh rise=15 td=50n",
-        "let period = (ring_b - ring_a)/14",
-        "echo \"ring_period = $&period\"",
-    ]
-    text = run_deck("mismatch", circuit((2, 12)), control)
-    found = values(text, ["chain_delay_s", "ring_period"])
-    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
-    share = np.random.default_rng(seed).uniform(0.0, 1.0)
-    ratio = found["chain_delay_s"] / found["ring_period"]
-    delay = ratio * calibration.TARGET_PERIOD * (1 + share * calibration.TRIM_STEP)
-    return {"cal_delay_ns": delay * 1e9, "ratio": ratio, "step_share": share}
-
-
-def drift_bench():
-    """Change of the code-0 delay over a 40 C step at a fixed trim.
-
-    Without recalibration the trim stays where it was, and the relative
-    change at trim 32 stands for the change at the calibrated trim, because
-    the trim scales every starving current alike.
-    """
-    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    stepped = temp - 40 if temp > 40 else temp + 40
-    control = ["alterparam ring = 0", "reset", *chain_measure("before"), "destroy all",
-               f"option temp={stepped}", *chain_measure("after")]
-    text = run_deck("drift", circuit((2, 12)), control)
-    found = values(text, ["before_delay_s", "after_delay_s"])
-    change = abs(found["after_delay_s"] / found["before_delay_s"] - 1) * 100
-    return {"delay_change_pct": change, "before_ns": found["before_delay_s"] * 1e9,
-            "after_ns": found["after_delay_s"] * 1e9, "stepped_temp": stepped}
-
-
 def headroom_bench():
     """Headroom of the starving device, its switch and the DAC at code 31 and trim 63.
 
@@ -310,8 +262,7 @@ def headroom_bench():
     }
 
 
-BENCHES = {"jitter": jitter_bench, "mismatch": mismatch_bench, "drift": drift_bench,
-           "headroom": headroom_bench}
+BENCHES = {"jitter": jitter_bench, "headroom": headroom_bench}
 
 
 def main(argv=None):
