@@ -147,6 +147,7 @@ ring_width = 0.62
 bus_x = {net: half + 3.4 + 1.0 * n for n, net in enumerate(BUSES)}
 tail_spans = {net: [] for net in BUSES}
 vnm_rows = []
+fingers_at = {net: [] for net in BUSES}
 
 for row, pieces in sorted(full_rows.items()):
     base = row_base(row)
@@ -172,6 +173,7 @@ for row, pieces in sorted(full_rows.items()):
             box("poly", device.gates[0] - UNIT_L / 2, base + UNIT_W + 0.18, device.gates[-1] + UNIT_L / 2, base + UNIT_W + 0.62)
             for gate in device.gates:
                 square("cont", gate, base + UNIT_W + 0.40, 0.16)
+                fingers_at[net].append((gate, base + UNIT_W / 2))
             extent["vnm_right"] = device.right
 
         # source and drain columns down to their tracks
@@ -205,6 +207,13 @@ for row, pieces in sorted(full_rows.items()):
     else:
         # dummy row tied to the ring
         box("metal1", ring_inner[0] - ring_width, base - 0.53, ring_inner[2] + ring_width, base - 0.27)
+
+# centroid check
+for net, places in fingers_at.items():
+    x_mean = sum(x for x, _ in places) / len(places)
+    y_mean = sum(y for _, y in places) / len(places)
+    if abs(x_mean) > 1e-3 or abs(y_mean) > 1e-3:
+        raise SystemExit(f"code_dac: the centroid of {net} is at ({x_mean:.3f}, {y_mean:.3f}), not at the centre")
 
 # VNM bus
 for y in vnm_rows:
