@@ -103,17 +103,68 @@ fixed-seed samples at tt, taken as the chain-to-ring ratio times the target
 period, lengthened by a share of one trim step drawn from each sample's
 seed.
 
-5. Verification
+5. Code DAC layout
+==================
+
+The code DAC is drawn from the kit's sg13_lv_nmos and sg13_lv_pmos PCells by
+``layout/code_dac.py`` (``make layout``). Its 42 unit fingers of 2 um by 4 um
+lie in three rows of quads, pairs and single fingers, each piece on its own
+diffusion. A row of tied-off dummy pieces lies above and below the array, a
+dummy finger ends every row, and a substrate ring encloses them. Every
+weight's centroid lies on the centre finger, which carries bit 0. Only one
+weight can own the centre, so the base's odd three units sit at piece
+positions whose offsets sum to zero. The script stops if a centroid moves off
+the centre. The switches, drawn as one pair a bit that shares the tail
+diffusion, and the complement inverters stand to the right of the array.
+
+The array plan is listed below by row, with its pieces from left to right
+as fingers and weight. Each row also has a dummy finger at both ends.
+
+==== ====================================================================
+Row  Pieces
+==== ====================================================================
++1   4 bit 3, 2 bit 2, 1 bit 1, 1 dummy, 1 base, 2 base, 4 bit 4
+0    4 bit 4, 2 base, 1 base, 1 bit 0, 1 dummy, 2 base, 4 bit 4
+-1   4 bit 4, 2 base, 1 dummy, 1 base, 1 bit 1, 2 bit 2, 4 bit 3
+==== ====================================================================
+
+.. image:: plots/code_dac_layout.png
+
+The drawn DAC has a configuration of its own, ``signoff/code_dac.toml``, with
+zero DRC errors in the kit's deck, an LVS match of 27 devices and 9 ports,
+and an area of 3614 um2. Its testbench sets each of the 32 codes as an
+operating point, with a bench current of 13.5 uA into a VNM diode of eleven
+unit fingers and the VSTARVE diode as load. The figures on the extracted
+netlist are listed below. The non-linearities are in LSB of the average step
+from code 0 to code 31, and the integral one is taken from that line.
+
+========= ========= ========= ============ =========== ===========
+Corner    DNL (LSB) INL (LSB) I(31) / I(0) I(0) (uA)   LSB (uA)
+========= ========= ========= ============ =========== ===========
+tt        0.035     0.246     3.711        14.90       1.303
+ss_cold   0.049     0.293     3.697        13.96       1.215
+ss_hot    0.037     0.291     3.683        14.22       1.231
+ff_cold   0.033     0.211     3.736        15.70       1.386
+ff_hot    0.025     0.205     3.727        15.64       1.376
+========= ========= ========= ============ =========== ===========
+
+The specification's limit on the DNL is 0.5 LSB at every corner. No mismatch
+run has been made on the drawn DAC.
+
+6. Verification
 ===============
 
 Every row of the specification has a testbench in ``signoff/rangegate.toml``
 and is run at the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) by
 ``signoff run``. The rows that are not met, and the parts not built yet,
-stand in ``signoff/pending`` with their best figure. No block has been drawn,
-so every figure comes from the schematic with estimated wire loads between
-blocks. The whole circuit runs with the calibration logic acting through
+stand in ``signoff/pending`` with their best figure. The figures of section 4
+come from a run made before any block was drawn, so every one of them is on
+the schematic with estimated wire loads between blocks. Since then the code
+DAC is drawn, and every deck of ``signoff/rangegate.toml`` simulates its
+extracted netlist; of those decks only the ring bench has been run, at tt,
+where it gave the same ring period as the schematic. The whole circuit runs with the calibration logic acting through
 d_cosim in Icarus, behind the kit's standard-cell buffers at transistor
 level.
 
-The following were not run: the crossings outside the five corners, any
-extracted layout, and the real-number model.
+The following were not run: the crossings outside the five corners, the
+whole circuit with the extracted code DAC, and the real-number model.

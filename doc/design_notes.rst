@@ -168,3 +168,18 @@ each weight is now one instance of its unit fingers. The kit scales the
 threshold mismatch of an instance with its whole area, so a weight of n
 unit fingers draws the same spread as n units in parallel; only the spread
 inside a weight, which a common-centroid layout averages, is lost.
+
+17. One extracted device a finger
+=================================
+
+Magic extracts every gate finger as a device of its own, however the fingers
+are grouped into PCells, so splitting a weight into multi-finger pieces saves
+no simulation time once the layout is put back. The drawn code DAC gives 106
+devices: 42 unit fingers, 43 tied-off dummy fingers, 11 switches and 10
+inverter devices, against 27 instances in its schematic. The switches, which
+the schematic held as 0.5 um fingers (73 fingers in all), were made one finger
+each before drawing, which kept them at 11. The ring bench at tt took 348 s
+with the extracted DAC and 243 s with its schematic, both run at the same
+time on an otherwise quiet machine, and gave the same period (3.2609 ns).
+The dummy ring is the largest share that could still be cut, for example by
+drawing the top and bottom dummy rows with long gates. Ring bench, tt.

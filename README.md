@@ -26,7 +26,7 @@ TRIG (50 ohm) -> in_buffer -> delay_chain (2 starved cells) -> out_buffer -> OUT
 
 ## Results
 
-All figures are schematic simulations in ngspice (no block is drawn yet) from
+All figures are schematic simulations in ngspice (no block was drawn at that commit) from
 `bash .ci/run` on a clean clone at commit 8ac3b30, which ended in
 `SIGNOFF OPEN`. The worst corner of each row is given. The rows below were
 written by `python3 -m rangegate.readme_table` from that run, and the
@@ -93,6 +93,7 @@ signed off; `SIGNOFF OPEN` means that every failure stands in
 |---|---|
 | `make run` | the main job: builds the logic, runs the whole circuit at typical (reset, calibration with the logic acting, then the code sweep) and prints the delay against code |
 | `make test` | the tests: pytest on the measurement code, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | builds the code DAC's GDS in `build/layout/`, which `make run` and `make test` also do |
 
 Both install the Python packages of `requirements.txt` first. `.ci/run`
 calls `make test`.
@@ -102,10 +103,11 @@ calls `make test`.
 | folder | content |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, the analog core and the top |
+| `layout/` | the code DAC's layout script (KLayout, the kit's PCells) and its picture's script |
 | `rtl/`, `tb/` | the calibration logic, its d_cosim wrapper and its RTL testbenches |
 | `benches/` | ngspice testbenches |
 | `rangegate/` | measurement code that the benches call (Python) |
 | `flow/` | the stock OpenROAD flow set-up for the logic |
-| `signoff/` | the locked limits, the configuration and the pending list |
+| `signoff/` | the locked limits, the configurations, their shared corners and the pending list |
 | `doc/` | datasheet, design review and design notes |
 | `tests/` | pytest tests of the measurement code |
