@@ -213,7 +213,7 @@ for net, places in fingers_at.items():
     x_mean = sum(x for x, _ in places) / len(places)
     y_mean = sum(y for _, y in places) / len(places)
     if abs(x_mean) > 1e-3 or abs(y_mean) > 1e-3:
-        raise SystemExit(f"code_dac: the centroid of {net} is at ({x_mean:.3f}, {y_mean:.3f}), not at the centre")
+        raise RuntimeError(f"code_dac: the centroid of {net} is at ({x_mean:.3f}, {y_mean:.3f}), not at the centre")
 
 # VNM bus
 for y in vnm_rows:
