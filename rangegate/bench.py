@@ -26,9 +26,15 @@ from .waves import WaveError, read_table
 ROOT = Path(__file__).resolve().parents[1]
 PARENTS = ["delay_chain", "replica_ring", "rangegate_core"]
 
-# one unit of each group of the DAC units, in the schematic's names
-DAC_UNITS = ["xcode.xub", "xcode.xu0", "xcode.xu1", "xcode.xu2", "xcode.xu3", "xcode.xu4",
-             "xtrim.xmf", "xtrim.xmt0", "xtrim.xmt5"]
+# one unit of each group of the DAC units, and the trim DAC's cascodes,
+# in the schematic's names
+DAC_UNITS = [("xcode.xub", "sg13_lv_nmos"), ("xcode.xu0", "sg13_lv_nmos"),
+             ("xcode.xu1", "sg13_lv_nmos"), ("xcode.xu2", "sg13_lv_nmos"),
+             ("xcode.xu3", "sg13_lv_nmos"), ("xcode.xu4", "sg13_lv_nmos"),
+             ("xtrim.xno", "sg13_lv_nmos"), ("xtrim.xnc", "sg13_lv_nmos"),
+             ("xtrim.xmif", "sg13_lv_pmos"), ("xtrim.xmof", "sg13_lv_pmos"),
+             ("xtrim.xmo0", "sg13_lv_pmos"), ("xtrim.xmos7", "sg13_lv_pmos"),
+             ("xtrim.xci", "sg13_lv_pmos"), ("xtrim.xco", "sg13_lv_pmos")]
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
@@ -296,11 +302,11 @@ def headroom_bench():
                "let switch = v(mid1) - v(held)",
                "echo \"starve_margin = $&starve\"",
                "echo \"switch_drop = $&switch\"",
-               *[line for unit in DAC_UNITS for line in (
-                   f"let unit = @n.xdut.{unit}.nsg13_lv_nmos[vds] - @n.xdut.{unit}.nsg13_lv_nmos[vdss]",
+               *[line for unit, model in DAC_UNITS for line in (
+                   f"let unit = abs(@n.xdut.{unit}.n{model}[vds]) - abs(@n.xdut.{unit}.n{model}[vdss])",
                    f"echo \"unit_margin_{unit.replace('.', '_')} = $&unit\"")]]
     text = run_deck("headroom", circuit((2, 12)) + copies(), control)
-    names = [f"unit_margin_{unit.replace('.', '_')}" for unit in DAC_UNITS]
+    names = [f"unit_margin_{unit.replace('.', '_')}" for unit, _ in DAC_UNITS]
     found = values(text, ["starve_margin", "switch_drop", "trip_voltage", *names])
     return {
         "starve_margin_mv": found["starve_margin"] * 1e3,

@@ -7,7 +7,7 @@
 
 * ---------------------------------------------------------------- bias path
 XBIAS  VDD VSS IREF VNT bias_mirror
-XTRIM  VDD VSS VNT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VNM trim_dac
+XTRIM  VDD VSS IREF VNT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VNM trim_dac
 XCODE  VDD VSS VNM CODE4 CODE3 CODE2 CODE1 CODE0 VSTARVE code_dac
 XDIODE VDD VSTARVE starve_diode
 

@@ -1,63 +1,161 @@
 * ----------------------------------------------------------------
 * trim_dac.spice
-* Six-bit trim DAC setting the master current
+* Six-bit ratio trim of the master current
 * ----------------------------------------------------------------
 
-.subckt trim_dac VDD VSS VNT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VNM
+.subckt trim_dac VDD VSS VNC VNT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VNM
 
-* fixed branch
-* 92 fingers rather than 105 because the mirrors behind it compress the
-* range. This gives I(63)/I(0) near 1.6 at the starving device, not here.
-* The always-on switch gives it the drop that the trim bits see.
-XMF     FIXED    VNT      VSS     VSS  sg13_lv_nmos w=27.6u l=6u ng=92 as=5.334p ad=5.244p ps=63.76u pd=62.56u
-XSF     PSUM     VDD      FIXED   VSS  sg13_lv_nmos w=27.6u l=0.13u ng=92 as=5.334p ad=5.244p ps=63.76u pd=62.56u
+* The PMOS ratio mirror takes 252 - t unit fingers into its diode and
+* 188 + t into its output, so I(VNM) = 2.8 IREF (188 + t) / (252 - t).
+* Each trim bit moves the same fingers out of one side and into the other.
+* TRIM2 to TRIM0 are binary, TRIM5 to TRIM3 drive seven thermometer
+* segments of eight fingers, so no code step swaps more than 15 fingers.
 
-* trim bits, one 0.3u by 6u finger per LSB
-* Long fingers keep Vdsat near 0.15 V at 95 nA each and 1.8 um2 per LSB.
-XMT0    TAIL0    VNT      VSS     VSS  sg13_lv_nmos w=0.3u l=6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMT1    TAIL1    VNT      VSS     VSS  sg13_lv_nmos w=0.6u l=6u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
-XMT2    TAIL2    VNT      VSS     VSS  sg13_lv_nmos w=1.2u l=6u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
-XMT3    TAIL3    VNT      VSS     VSS  sg13_lv_nmos w=2.4u l=6u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
-XMT4    TAIL4    VNT      VSS     VSS  sg13_lv_nmos w=4.8u l=6u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
-XMT5    TAIL5    VNT      VSS     VSS  sg13_lv_nmos w=9.6u l=6u ng=32 as=1.914p ad=1.824p ps=22.96u pd=21.76u
+* ---------------------------------------------------------------- input copy
+* 2.8 times IREF, 14 fingers against the bias mirror's five
+XNO    NCAS     VNT     VSS      VSS  sg13_lv_nmos w=28u    l=2u    ng=14  as=5.92p   ad=5.32p   ps=37.92u   pd=33.32u
+* cascode on the bias mirror's pin, drain held at VNT
+XNC    VPT      VNC     NCAS     VSS  sg13_lv_nmos w=14u    l=0.5u  ng=14  as=2.96p   ad=2.66p   ps=21.92u   pd=19.32u
 
-* steering switches
-* Switch width follows the bit weight so every unit sees the same drop.
-* One narrow switch on the MSB cost 0.2 LSB of step through channel-length modulation.
-XSO0    PSUM     TRIM0    TAIL0   VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XSD0    VDD      TRIMB0   TAIL0   VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XSO1    PSUM     TRIM1    TAIL1   VSS  sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
-XSD1    VDD      TRIMB1   TAIL1   VSS  sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
-XSO2    PSUM     TRIM2    TAIL2   VSS  sg13_lv_nmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
-XSD2    VDD      TRIMB2   TAIL2   VSS  sg13_lv_nmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
-XSO3    PSUM     TRIM3    TAIL3   VSS  sg13_lv_nmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
-XSD3    VDD      TRIMB3   TAIL3   VSS  sg13_lv_nmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
-XSO4    PSUM     TRIM4    TAIL4   VSS  sg13_lv_nmos w=4.8u l=0.13u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
-XSD4    VDD      TRIMB4   TAIL4   VSS  sg13_lv_nmos w=4.8u l=0.13u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
-XSO5    PSUM     TRIM5    TAIL5   VSS  sg13_lv_nmos w=9.6u l=0.13u ng=32 as=1.914p ad=1.824p ps=22.96u pd=21.76u
-XSD5    VDD      TRIMB5   TAIL5   VSS  sg13_lv_nmos w=9.6u l=0.13u ng=32 as=1.914p ad=1.824p ps=22.96u pd=21.76u
+* ---------------------------------------------------------------- cascode bias
+* 2 uA from one input finger into a long diode. VPC sits one cascode
+* gate drop below the unit drains, which stay 0.2 to 0.25 V under VDD.
+XNB    VPC      VNT     VSS      VSS  sg13_lv_nmos w=2u     l=2u    ng=1   as=0.68p   ad=0.68p   ps=4.68u    pd=4.68u
+XPB    VPC      VPC     VDD      VDD  sg13_lv_pmos w=0.5u   l=2u    ng=1   as=0.17p   ad=0.17p   ps=1.68u    pd=1.68u
 
-* complement inverters, minimum size for a static steering gate
-XIP0    TRIMB0   TRIM0    VDD     VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XIN0    TRIMB0   TRIM0    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XIP1    TRIMB1   TRIM1    VDD     VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XIN1    TRIMB1   TRIM1    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XIP2    TRIMB2   TRIM2    VDD     VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XIN2    TRIMB2   TRIM2    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XIP3    TRIMB3   TRIM3    VDD     VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XIN3    TRIMB3   TRIM3    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XIP4    TRIMB4   TRIM4    VDD     VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XIN4    TRIMB4   TRIM4    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XIP5    TRIMB5   TRIM5    VDD     VDD  sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XIN5    TRIMB5   TRIM5    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* ---------------------------------------------------------------- cascodes
+* Wide and short for weak inversion. Equal sizes keep SUM_IN and SUM_OUT
+* within 40 mV of each other over the trim range.
+XCI    VPT      VPC     SUM_IN   VDD  sg13_lv_pmos w=20u    l=0.5u  ng=4   as=5.3p    ad=3.8p    ps=32.12u   pd=21.52u
+XCO    VNM      VPC     SUM_OUT  VDD  sg13_lv_pmos w=20u    l=0.5u  ng=4   as=5.3p    ad=3.8p    ps=32.12u   pd=21.52u
 
-* summing mirror, 2u long against channel-length modulation
-* The output is twice the input, for a master current near 27 uA at trim 25.
-XPS     PSUM     PSUM     VDD     VDD  sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XPO     VNM      PSUM     VDD     VDD  sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* ---------------------------------------------------------------- ratio mirror, diode side
+* unit finger 0.4u by 3u, about 120 nA and 2.5% current sigma
+* fixed 189 fingers, switch always on for the same drop
+XMIF   IN_F     VPT     VDD      VDD  sg13_lv_pmos w=75.6u  l=3u    ng=189 as=14.424p ad=14.424p ps=148.12u  pd=148.12u
+XSIF   SUM_IN   VSS     IN_F     VDD  sg13_lv_pmos w=28.8u  l=0.13u ng=24  as=5.832p  ad=5.472p  ps=40.92u   pd=37.92u
 
-* VNM diode, eleven code DAC unit fingers
-* Eleven rather than ten so that the base copies the diode 1:1.
-XMN     VNM      VNM      VSS     VSS  sg13_lv_nmos w=22u l=4u ng=11 as=4.48p ad=4.48p ps=28.48u pd=28.48u
+* binary bits, fingers on while the bit is low
+* switch 0.15u a finger so every finger sees the same drop
+XMI0   IN0      VPT     VDD      VDD  sg13_lv_pmos w=0.4u   l=3u    ng=1   as=0.136p  ad=0.136p  ps=1.48u    pd=1.48u
+XSI0   SUM_IN   TRIM0   IN0      VDD  sg13_lv_pmos w=0.15u  l=0.13u ng=1   as=0.051p  ad=0.051p  ps=0.98u    pd=0.98u
+XMI1   IN1      VPT     VDD      VDD  sg13_lv_pmos w=0.8u   l=3u    ng=2   as=0.272p  ad=0.152p  ps=2.96u    pd=1.56u
+XSI1   SUM_IN   TRIM1   IN1      VDD  sg13_lv_pmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XMI2   IN2      VPT     VDD      VDD  sg13_lv_pmos w=1.6u   l=3u    ng=4   as=0.424p  ad=0.304p  ps=4.52u    pd=3.12u
+XSI2   SUM_IN   TRIM2   IN2      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+
+* thermometer segments, eight fingers each
+XMIS1  IN_S1    VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XSIS1  SUM_IN   SEG1    IN_S1    VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
+XMIS2  IN_S2    VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XSIS2  SUM_IN   SEG2    IN_S2    VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
+XMIS3  IN_S3    VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XSIS3  SUM_IN   SEG3    IN_S3    VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
+XMIS4  IN_S4    VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XSIS4  SUM_IN   TRIM5   IN_S4    VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
+XMIS5  IN_S5    VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XSIS5  SUM_IN   SEG5    IN_S5    VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
+XMIS6  IN_S6    VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XSIS6  SUM_IN   SEG6    IN_S6    VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
+XMIS7  IN_S7    VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XSIS7  SUM_IN   SEG7    IN_S7    VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
+
+* ---------------------------------------------------------------- ratio mirror, output side
+* fixed 188 fingers, switch always on for the same drop
+XMOF   OUT_F    VPT     VDD      VDD  sg13_lv_pmos w=75.2u  l=3u    ng=188 as=14.408p ad=14.288p ps=148.04u  pd=146.64u
+XSOF   SUM_OUT  VSS     OUT_F    VDD  sg13_lv_pmos w=28.8u  l=0.13u ng=24  as=5.832p  ad=5.472p  ps=40.92u   pd=37.92u
+
+* binary bits, fingers on while the bit is high
+* switch 0.15u a finger so every finger sees the same drop
+XMO0   OUT0     VPT     VDD      VDD  sg13_lv_pmos w=0.4u   l=3u    ng=1   as=0.136p  ad=0.136p  ps=1.48u    pd=1.48u
+XSO0   SUM_OUT  TRIMB0  OUT0     VDD  sg13_lv_pmos w=0.15u  l=0.13u ng=1   as=0.051p  ad=0.051p  ps=0.98u    pd=0.98u
+XMO1   OUT1     VPT     VDD      VDD  sg13_lv_pmos w=0.8u   l=3u    ng=2   as=0.272p  ad=0.152p  ps=2.96u    pd=1.56u
+XSO1   SUM_OUT  TRIMB1  OUT1     VDD  sg13_lv_pmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XMO2   OUT2     VPT     VDD      VDD  sg13_lv_pmos w=1.6u   l=3u    ng=4   as=0.424p  ad=0.304p  ps=4.52u    pd=3.12u
+XSO2   SUM_OUT  TRIMB2  OUT2     VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+
+* thermometer segments, eight fingers each
+XMOS1  OUT_S1   VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XSOS1  SUM_OUT  SEGB1   OUT_S1   VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
+XMOS2  OUT_S2   VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XSOS2  SUM_OUT  SEGB2   OUT_S2   VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
+XMOS3  OUT_S3   VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XSOS3  SUM_OUT  SEGB3   OUT_S3   VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
+XMOS4  OUT_S4   VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XSOS4  SUM_OUT  SEGB4   OUT_S4   VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
+XMOS5  OUT_S5   VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XSOS5  SUM_OUT  SEGB5   OUT_S5   VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
+XMOS6  OUT_S6   VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XSOS6  SUM_OUT  SEGB6   OUT_S6   VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
+XMOS7  OUT_S7   VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XSOS7  SUM_OUT  SEGB7   OUT_S7   VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
+
+* ---------------------------------------------------------------- thermometer decoder
+* minimum static gates, SEGBk low while TRIM5..TRIM3 is at least k
+* bit complements
+XNB0   TRIMB0   TRIM0   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XPB0   TRIMB0   TRIM0   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+XNB1   TRIMB1   TRIM1   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XPB1   TRIMB1   TRIM1   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+XNB2   TRIMB2   TRIM2   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XPB2   TRIMB2   TRIM2   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+* segment 1, nor3
+XN1A   SEGB1    TRIM5   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XN1B   SEGB1    TRIM4   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XN1C   SEGB1    TRIM3   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XP1A   P1A      TRIM5   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+XP1B   P1B      TRIM4   P1A      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+XP1C   SEGB1    TRIM3   P1B      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+* segment 2, nor2
+XN2A   SEGB2    TRIM5   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XN2B   SEGB2    TRIM4   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XP2A   P2A      TRIM5   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+XP2B   SEGB2    TRIM4   P2A      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+* segment 3, aoi21
+XN3A   SEGB3    TRIM5   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XN3B   SEGB3    TRIM4   N3B      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XN3C   N3B      TRIM3   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XP3A   P3A      TRIM5   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+XP3B   SEGB3    TRIM4   P3A      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+XP3C   SEGB3    TRIM3   P3A      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+* segment 4, inverter, SEG4 is TRIM5
+XN4A   SEGB4    TRIM5   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XP4A   SEGB4    TRIM5   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+* segment 5, oai21
+XN5A   SEGB5    TRIM5   N5A      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XN5B   N5A      TRIM4   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XN5C   N5A      TRIM3   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XP5A   SEGB5    TRIM5   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+XP5B   SEGB5    TRIM4   P5B      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+XP5C   P5B      TRIM3   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+* segment 6, nand2
+XN6A   SEGB6    TRIM5   N6A      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XN6B   N6A      TRIM4   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XP6A   SEGB6    TRIM5   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+XP6B   SEGB6    TRIM4   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+* segment 7, nand3
+XN7A   SEGB7    TRIM5   N7A      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XN7B   N7A      TRIM4   N7B      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XN7C   N7B      TRIM3   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XP7A   SEGB7    TRIM5   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+XP7B   SEGB7    TRIM4   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+XP7C   SEGB7    TRIM3   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+* segment outputs
+XNS1   SEG1     SEGB1   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XPS1   SEG1     SEGB1   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+XNS2   SEG2     SEGB2   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XPS2   SEG2     SEGB2   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+XNS3   SEG3     SEGB3   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XPS3   SEG3     SEGB3   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+XNS5   SEG5     SEGB5   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XPS5   SEG5     SEGB5   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+XNS6   SEG6     SEGB6   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XPS6   SEG6     SEGB6   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+XNS7   SEG7     SEGB7   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XPS7   SEG7     SEGB7   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+
+* ---------------------------------------------------------------- VNM diode
+* eleven code DAC unit fingers, so the code DAC base copies it 1:1
+XMN    VNM      VNM     VSS      VSS  sg13_lv_nmos w=22u    l=4u    ng=11  as=4.48p   ad=4.48p   ps=28.48u   pd=28.48u
 
 .ends trim_dac

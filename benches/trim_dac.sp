@@ -1,0 +1,72 @@
+Range gate trim DAC current testbench
+* ----------------------------------------------------------------
+* trim_dac.sp
+* Bias current at every trim code, code 0
+* ----------------------------------------------------------------
+
+.param trim5=0 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0
+
+.option method=gear reltol=1e-4
+
+* ---------------------------------------------------------------- supply and reference
+VDD  vdd 0 {vdd}
+IREF vdd iref 10u
+
+* ---------------------------------------------------------------- trim word through kit buffers
+VT5  trim_source5 0 {trim5*vdd}
+VT4  trim_source4 0 {trim4*vdd}
+VT3  trim_source3 0 {trim3*vdd}
+VT2  trim_source2 0 {trim2*vdd}
+VT1  trim_source1 0 {trim1*vdd}
+VT0  trim_source0 0 {trim0*vdd}
+XBT5 trim5 trim_source5 vdd 0 sg13g2_buf_1
+XBT4 trim4 trim_source4 vdd 0 sg13g2_buf_1
+XBT3 trim3 trim_source3 vdd 0 sg13g2_buf_1
+XBT2 trim2 trim_source2 vdd 0 sg13g2_buf_1
+XBT1 trim1 trim_source1 vdd 0 sg13g2_buf_1
+XBT0 trim0 trim_source0 vdd 0 sg13g2_buf_1
+
+* ---------------------------------------------------------------- code 0
+XBC4 code4 0 vdd 0 sg13g2_buf_1
+XBC3 code3 0 vdd 0 sg13g2_buf_1
+XBC2 code2 0 vdd 0 sg13g2_buf_1
+XBC1 code1 0 vdd 0 sg13g2_buf_1
+XBC0 code0 0 vdd 0 sg13g2_buf_1
+
+* ---------------------------------------------------------------- bias path
+XBIAS  vdd 0 iref vnt bias_mirror
+XTRIM  vdd 0 iref vnt trim5 trim4 trim3 trim2 trim1 trim0 vnm trim_dac
+XCODE  vdd 0 vnm code4 code3 code2 code1 code0 vstarve code_dac
+
+* The diode's supply pin runs through a 0 V source that reads its current.
+VSENSE vdd diode_supply 0
+XDIODE diode_supply vstarve starve_diode
+
+* Each trim code is an operating point of its own. The VNM diode's
+* channel current and the VSTARVE diode's supply current are written to
+* current_N for the post step.
+.control
+set wr_singlescale
+set wr_vecnames
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  let bit5 = floor($code/32) % 2
+  let bit4 = floor($code/16) % 2
+  let bit3 = floor($code/8) % 2
+  let bit2 = floor($code/4) % 2
+  let bit1 = floor($code/2) % 2
+  let bit0 = $code % 2
+  alterparam trim5 = $&bit5
+  alterparam trim4 = $&bit4
+  alterparam trim3 = $&bit3
+  alterparam trim2 = $&bit2
+  alterparam trim1 = $&bit1
+  alterparam trim0 = $&bit0
+  reset
+  op
+  let vnm_current = @n.xtrim.xmn.nsg13_lv_nmos[ids]
+  let diode_current = i(vsense)
+  wrdata current_$code vnm_current diode_current
+  destroy all
+end
+.endc
+.end
