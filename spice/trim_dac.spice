@@ -13,92 +13,94 @@
 
 * ---------------------------------------------------------------- input copy
 * 2.8 times IREF, 14 fingers against the bias mirror's five
-XNO    NCAS     VNT     VSS      VSS  sg13_lv_nmos w=28u    l=2u    ng=14  as=5.92p   ad=5.32p   ps=37.92u   pd=33.32u
+XNO    NCAS     VNT     VSS      VSS  sg13_lv_nmos w=56u    l=2u    ng=14  as=11.84p  ad=10.64p  ps=69.92u   pd=61.32u
 * cascode on the bias mirror's pin, drain held at VNT
-XNC    VPT      VNC     NCAS     VSS  sg13_lv_nmos w=14u    l=0.5u  ng=14  as=2.96p   ad=2.66p   ps=21.92u   pd=19.32u
+XNC    VPT      VNC     NCAS     VSS  sg13_lv_nmos w=28u    l=0.5u  ng=14  as=5.92p   ad=5.32p   ps=37.92u   pd=33.32u
 
 * ---------------------------------------------------------------- cascode bias
-* 2 uA from one input finger into a long diode. VPC sits one cascode
-* gate drop below the unit drains, which stay 0.2 to 0.25 V under VDD.
-XNB    VPC      VNT     VSS      VSS  sg13_lv_nmos w=2u     l=2u    ng=1   as=0.68p   ad=0.68p   ps=4.68u    pd=4.68u
-XPB    VPC      VPC     VDD      VDD  sg13_lv_pmos w=0.5u   l=2u    ng=1   as=0.17p   ad=0.17p   ps=1.68u    pd=1.68u
+* 2 uA from one input finger into a long diode. The unit drains sit one
+* cascode gate drop above VPC, at least 0.09 V above saturation at
+* 1.08 V and -20 C.
+XNB    VPC      VNT     VSS      VSS  sg13_lv_nmos w=4u     l=2u    ng=1   as=1.36p   ad=1.36p   ps=8.68u    pd=8.68u
+XPB    VPC      VPC     VDD      VDD  sg13_lv_pmos w=0.5u   l=3u    ng=1   as=0.17p   ad=0.17p   ps=1.68u    pd=1.68u
 
 * ---------------------------------------------------------------- cascodes
-* Wide and short for weak inversion. Equal sizes keep SUM_IN and SUM_OUT
-* within 40 mV of each other over the trim range.
+* Wide and short for weak inversion. At the fast corners the diode-side
+* cascode runs in triode while the output side stays in saturation, and
+* the steps do not depend on it.
 XCI    VPT      VPC     SUM_IN   VDD  sg13_lv_pmos w=20u    l=0.5u  ng=4   as=5.3p    ad=3.8p    ps=32.12u   pd=21.52u
 XCO    VNM      VPC     SUM_OUT  VDD  sg13_lv_pmos w=20u    l=0.5u  ng=4   as=5.3p    ad=3.8p    ps=32.12u   pd=21.52u
 
 * ---------------------------------------------------------------- ratio mirror, diode side
-* unit finger 0.4u by 3u, about 120 nA and 2.5% current sigma
+* unit finger 0.5u by 4u, about 120 nA and 2% current sigma
 * fixed 189 fingers, switch always on for the same drop
-XMIF   IN_F     VPT     VDD      VDD  sg13_lv_pmos w=75.6u  l=3u    ng=189 as=14.424p ad=14.424p ps=148.12u  pd=148.12u
+XMIF   IN_F     VPT     VDD      VDD  sg13_lv_pmos w=94.5u  l=4u    ng=189 as=18.03p  ad=18.03p  ps=167.12u  pd=167.12u
 XSIF   SUM_IN   VSS     IN_F     VDD  sg13_lv_pmos w=28.8u  l=0.13u ng=24  as=5.832p  ad=5.472p  ps=40.92u   pd=37.92u
 
 * binary bits, fingers on while the bit is low
 * switch 0.15u a finger so every finger sees the same drop
-XMI0   IN0      VPT     VDD      VDD  sg13_lv_pmos w=0.4u   l=3u    ng=1   as=0.136p  ad=0.136p  ps=1.48u    pd=1.48u
+XMI0   IN0      VPT     VDD      VDD  sg13_lv_pmos w=0.5u   l=4u    ng=1   as=0.17p   ad=0.17p   ps=1.68u    pd=1.68u
 XSI0   SUM_IN   TRIM0   IN0      VDD  sg13_lv_pmos w=0.15u  l=0.13u ng=1   as=0.051p  ad=0.051p  ps=0.98u    pd=0.98u
-XMI1   IN1      VPT     VDD      VDD  sg13_lv_pmos w=0.8u   l=3u    ng=2   as=0.272p  ad=0.152p  ps=2.96u    pd=1.56u
+XMI1   IN1      VPT     VDD      VDD  sg13_lv_pmos w=1u     l=4u    ng=2   as=0.34p   ad=0.19p   ps=3.36u    pd=1.76u
 XSI1   SUM_IN   TRIM1   IN1      VDD  sg13_lv_pmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
-XMI2   IN2      VPT     VDD      VDD  sg13_lv_pmos w=1.6u   l=3u    ng=4   as=0.424p  ad=0.304p  ps=4.52u    pd=3.12u
+XMI2   IN2      VPT     VDD      VDD  sg13_lv_pmos w=2u     l=4u    ng=4   as=0.53p   ad=0.38p   ps=5.12u    pd=3.52u
 XSI2   SUM_IN   TRIM2   IN2      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
 
 * thermometer segments, eight fingers each
-XMIS1  IN_S1    VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XMIS1  IN_S1    VPT     VDD      VDD  sg13_lv_pmos w=4u     l=4u    ng=8   as=0.91p   ad=0.76p   ps=8.64u    pd=7.04u
 XSIS1  SUM_IN   SEG1    IN_S1    VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
-XMIS2  IN_S2    VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XMIS2  IN_S2    VPT     VDD      VDD  sg13_lv_pmos w=4u     l=4u    ng=8   as=0.91p   ad=0.76p   ps=8.64u    pd=7.04u
 XSIS2  SUM_IN   SEG2    IN_S2    VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
-XMIS3  IN_S3    VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XMIS3  IN_S3    VPT     VDD      VDD  sg13_lv_pmos w=4u     l=4u    ng=8   as=0.91p   ad=0.76p   ps=8.64u    pd=7.04u
 XSIS3  SUM_IN   SEG3    IN_S3    VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
-XMIS4  IN_S4    VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XMIS4  IN_S4    VPT     VDD      VDD  sg13_lv_pmos w=4u     l=4u    ng=8   as=0.91p   ad=0.76p   ps=8.64u    pd=7.04u
 XSIS4  SUM_IN   TRIM5   IN_S4    VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
-XMIS5  IN_S5    VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XMIS5  IN_S5    VPT     VDD      VDD  sg13_lv_pmos w=4u     l=4u    ng=8   as=0.91p   ad=0.76p   ps=8.64u    pd=7.04u
 XSIS5  SUM_IN   SEG5    IN_S5    VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
-XMIS6  IN_S6    VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XMIS6  IN_S6    VPT     VDD      VDD  sg13_lv_pmos w=4u     l=4u    ng=8   as=0.91p   ad=0.76p   ps=8.64u    pd=7.04u
 XSIS6  SUM_IN   SEG6    IN_S6    VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
-XMIS7  IN_S7    VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XMIS7  IN_S7    VPT     VDD      VDD  sg13_lv_pmos w=4u     l=4u    ng=8   as=0.91p   ad=0.76p   ps=8.64u    pd=7.04u
 XSIS7  SUM_IN   SEG7    IN_S7    VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
 
 * ---------------------------------------------------------------- ratio mirror, output side
 * fixed 188 fingers, switch always on for the same drop
-XMOF   OUT_F    VPT     VDD      VDD  sg13_lv_pmos w=75.2u  l=3u    ng=188 as=14.408p ad=14.288p ps=148.04u  pd=146.64u
+XMOF   OUT_F    VPT     VDD      VDD  sg13_lv_pmos w=94u    l=4u    ng=188 as=18.01p  ad=17.86p  ps=167.04u  pd=165.44u
 XSOF   SUM_OUT  VSS     OUT_F    VDD  sg13_lv_pmos w=28.8u  l=0.13u ng=24  as=5.832p  ad=5.472p  ps=40.92u   pd=37.92u
 
 * binary bits, fingers on while the bit is high
 * switch 0.15u a finger so every finger sees the same drop
-XMO0   OUT0     VPT     VDD      VDD  sg13_lv_pmos w=0.4u   l=3u    ng=1   as=0.136p  ad=0.136p  ps=1.48u    pd=1.48u
+XMO0   OUT0     VPT     VDD      VDD  sg13_lv_pmos w=0.5u   l=4u    ng=1   as=0.17p   ad=0.17p   ps=1.68u    pd=1.68u
 XSO0   SUM_OUT  TRIMB0  OUT0     VDD  sg13_lv_pmos w=0.15u  l=0.13u ng=1   as=0.051p  ad=0.051p  ps=0.98u    pd=0.98u
-XMO1   OUT1     VPT     VDD      VDD  sg13_lv_pmos w=0.8u   l=3u    ng=2   as=0.272p  ad=0.152p  ps=2.96u    pd=1.56u
+XMO1   OUT1     VPT     VDD      VDD  sg13_lv_pmos w=1u     l=4u    ng=2   as=0.34p   ad=0.19p   ps=3.36u    pd=1.76u
 XSO1   SUM_OUT  TRIMB1  OUT1     VDD  sg13_lv_pmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
-XMO2   OUT2     VPT     VDD      VDD  sg13_lv_pmos w=1.6u   l=3u    ng=4   as=0.424p  ad=0.304p  ps=4.52u    pd=3.12u
+XMO2   OUT2     VPT     VDD      VDD  sg13_lv_pmos w=2u     l=4u    ng=4   as=0.53p   ad=0.38p   ps=5.12u    pd=3.52u
 XSO2   SUM_OUT  TRIMB2  OUT2     VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
 
 * thermometer segments, eight fingers each
-XMOS1  OUT_S1   VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XMOS1  OUT_S1   VPT     VDD      VDD  sg13_lv_pmos w=4u     l=4u    ng=8   as=0.91p   ad=0.76p   ps=8.64u    pd=7.04u
 XSOS1  SUM_OUT  SEGB1   OUT_S1   VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
-XMOS2  OUT_S2   VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XMOS2  OUT_S2   VPT     VDD      VDD  sg13_lv_pmos w=4u     l=4u    ng=8   as=0.91p   ad=0.76p   ps=8.64u    pd=7.04u
 XSOS2  SUM_OUT  SEGB2   OUT_S2   VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
-XMOS3  OUT_S3   VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XMOS3  OUT_S3   VPT     VDD      VDD  sg13_lv_pmos w=4u     l=4u    ng=8   as=0.91p   ad=0.76p   ps=8.64u    pd=7.04u
 XSOS3  SUM_OUT  SEGB3   OUT_S3   VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
-XMOS4  OUT_S4   VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XMOS4  OUT_S4   VPT     VDD      VDD  sg13_lv_pmos w=4u     l=4u    ng=8   as=0.91p   ad=0.76p   ps=8.64u    pd=7.04u
 XSOS4  SUM_OUT  SEGB4   OUT_S4   VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
-XMOS5  OUT_S5   VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XMOS5  OUT_S5   VPT     VDD      VDD  sg13_lv_pmos w=4u     l=4u    ng=8   as=0.91p   ad=0.76p   ps=8.64u    pd=7.04u
 XSOS5  SUM_OUT  SEGB5   OUT_S5   VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
-XMOS6  OUT_S6   VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XMOS6  OUT_S6   VPT     VDD      VDD  sg13_lv_pmos w=4u     l=4u    ng=8   as=0.91p   ad=0.76p   ps=8.64u    pd=7.04u
 XSOS6  SUM_OUT  SEGB6   OUT_S6   VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
-XMOS7  OUT_S7   VPT     VDD      VDD  sg13_lv_pmos w=3.2u   l=3u    ng=8   as=0.728p  ad=0.608p  ps=7.64u    pd=6.24u
+XMOS7  OUT_S7   VPT     VDD      VDD  sg13_lv_pmos w=4u     l=4u    ng=8   as=0.91p   ad=0.76p   ps=8.64u    pd=7.04u
 XSOS7  SUM_OUT  SEGB7   OUT_S7   VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1   as=0.408p  ad=0.408p  ps=3.08u    pd=3.08u
 
 * ---------------------------------------------------------------- thermometer decoder
 * minimum static gates, SEGBk low while TRIM5..TRIM3 is at least k
 * bit complements
-XNB0   TRIMB0   TRIM0   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
-XPB0   TRIMB0   TRIM0   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
-XNB1   TRIMB1   TRIM1   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
-XPB1   TRIMB1   TRIM1   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
-XNB2   TRIMB2   TRIM2   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
-XPB2   TRIMB2   TRIM2   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+XNT0   TRIMB0   TRIM0   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XPT0   TRIMB0   TRIM0   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+XNT1   TRIMB1   TRIM1   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XPT1   TRIMB1   TRIM1   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
+XNT2   TRIMB2   TRIM2   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
+XPT2   TRIMB2   TRIM2   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
 * segment 1, nor3
 XN1A   SEGB1    TRIM5   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
 XN1B   SEGB1    TRIM4   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.102p  ad=0.102p  ps=1.28u    pd=1.28u
