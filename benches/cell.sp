@@ -7,7 +7,7 @@ Range gate starved cell testbench
 .include $ROOT/spice/replica_ring.spice
 .include $ROOT/spice/rangegate_core.spice
 
-.param trim5=1 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0
+.param trim5=0 trim4=1 trim3=1 trim2=0 trim1=0 trim0=1
 .param code4=0 code3=0 code2=0 code1=0 code0=0
 
 .option method=gear reltol=1e-4
@@ -16,7 +16,7 @@ Range gate starved cell testbench
 VDD  vdd 0 {vdd}
 IREF vdd iref 10u
 
-* ---------------------------------------------------------------- trim 32 and code through kit buffers
+* ---------------------------------------------------------------- trim 25 and code through kit buffers
 VT5 trim_source5 0 {trim5*vdd}
 VT4 trim_source4 0 {trim4*vdd}
 VT3 trim_source3 0 {trim3*vdd}
@@ -51,8 +51,10 @@ XDUT vdd 0 iref trig trim5 trim4 trim3 trim2 trim1 trim0
 XLOAD out 0 cap_cmim w=6.3u l=6.3u
 XRING_LOAD ring_clk_buffered ring_clk vdd 0 sg13g2_buf_1
 
-* Each code runs from its own operating point. The step is the ramp 50 ps
-* after IN_B falls, the trip the ramp where SENSE falls through half VDD.
+* Trim 25 is the typical operating point at tt. Each code runs from its
+* own operating point. The step is the ramp 50 ps after IN_B falls, the
+* trip the ramp where SENSE falls through half VDD, and the swing the trip
+* less the step.
 .control
 save v(trig_source) v(out) v(xdut.in_b) v(xdut.xchain.mid_dly)
 + v(xdut.xchain.xcell1.ramp) v(xdut.xchain.xcell1.sense)
@@ -84,7 +86,9 @@ echo "trip0_v = $&trip"
 echo "ramp0_ns = $&ramp_ns"
 echo "restore0_ns = $&restore_ns"
 echo "delay0_ns = $&delay_ns"
+let swing = trip - step
 echo "slope0_v_per_ns = $&slope"
+echo "swing0_v = $&swing"
 destroy all
 
 * code 31
@@ -115,7 +119,9 @@ echo "trip31_v = $&trip"
 echo "ramp31_ns = $&ramp_ns"
 echo "restore31_ns = $&restore_ns"
 echo "delay31_ns = $&delay_ns"
+let swing = trip - step
 echo "slope31_v_per_ns = $&slope"
+echo "swing31_v = $&swing"
 destroy all
 .endc
 .end
