@@ -8,7 +8,7 @@
 * copy of the delay path
 XINB  VDD VSS PULSE RIN_B in_buffer
 XCELA VDD VSS RIN_B A_OUT VSTARVE PULSE starved_cell
-XCELB VDD VSS A_OUT B_OUT VSTARVE PULSE starved_cell
+XCELB VDD VSS A_OUT B_OUT VSTARVE VSS   starved_cell
 XOUTB VDD VSS B_OUT X out_buffer
 XCX   X VSS cap_cmim w=6.26u l=6.26u
 * The MIM is the 60 fF output load, so the buffer copy loads cell B as
@@ -16,7 +16,10 @@ XCX   X VSS cap_cmim w=6.26u l=6.26u
 
 * Re-arm from the second cell's output, not from the output buffer
 * copy. The buffer's delay then overlaps the re-arm and comes off the
-* overhead, which calibration cannot follow over corners.
+* overhead, which calibration cannot follow over corners. The pulse
+* resets the first cell through the input buffer copy, as a trigger does
+* in the chain, and restores its MID. The second cell is reset by the
+* first cell's output, as in the chain, so its REARM is tied low.
 XSHOT VDD VSS B_OUT A_OUT RING_EN PULSE ring_oneshot
 
 * clock tap after the first cell, small so that it barely loads A_OUT,

@@ -11,14 +11,24 @@
 * with the code and with fast transistors. 33.6 um2 for the mismatch budget.
 XMS  MID   VSTARVE VDD VDD sg13_lv_pmos w=48u  l=0.7u  ng=8 as=10.2p ad=8.16p ps=61.36u pd=48u
 
-* pull-up switch, ramp reset and re-arm
+* pull-up switch and ramp reset
 * The switch is sized for its drop at code 31, trim 63, 1.08 V and -20 C,
 * where its source sits near 0.7 V under an n-well at VDD. MID takes the
 * two inner drain strips, because every femtofarad on MID is shared onto
-* the ramp at the start.
+* the ramp at the start. The reset empties about 130 fF within 0.1 ns, so
+* that the ring's first cell, re-armed through its input, restarts from
+* an empty ramp as the chain does.
 XMSW RAMP  IN      MID VDD sg13_lv_pmos w=28u  l=0.13u ng=4 as=4.76p ad=7.14p ps=28u    pd=43.36u
-XMPD RAMP  IN      VSS VSS sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-XMRA RAMP  REARM   VSS VSS sg13_lv_nmos w=6u   l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6u
+XMPD RAMP  IN      VSS VSS sg13_lv_nmos w=8u   l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8u
+
+* MID restore during the re-arm pulse
+* In the ring the first cell is re-armed about 1.4 ns after it tripped,
+* before the starving device has lifted MID back to VDD, and a lower MID
+* shares less charge onto the next ramp. The restore ends before the
+* switch opens, and stays off where REARM is tied low.
+XMRN REARMB REARM  VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XMRP REARMB REARM  VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XMRM MID   REARMB  VDD VDD sg13_lv_pmos w=8u   l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8u
 
 * ramp capacitor, 78 fF of MIM for 3.0 ns at 54 uA a cell at tt
 XCR  RAMP  VSS cap_cmim w=7.2u l=7.2u
@@ -32,10 +42,11 @@ XMP1 SENSE RAMP    VDD VDD sg13_lv_pmos w=5.4u l=0.13u ng=2 as=1.84p ad=0.92p ps
 
 * restoring stages, skewed for the falling output
 * The second stage is small so that it loads SENSE lightly. The last one
-* drives the next cell's switch and reset.
-XMN2 SHARP SENSE   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+* drives the next cell's switch and reset, and its rising edge ends the
+* ring's re-arm pulse.
+XMN2 SHARP SENSE   VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 XMP2 SHARP SENSE   VDD VDD sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 XMN3 OUT   SHARP   VSS VSS sg13_lv_nmos w=12u  l=0.13u ng=4 as=3.06p ad=2.04p ps=19.36u pd=12u
-XMP3 OUT   SHARP   VDD VDD sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+XMP3 OUT   SHARP   VDD VDD sg13_lv_pmos w=6u   l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6u
 
 .ends starved_cell
