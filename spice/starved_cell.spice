@@ -3,7 +3,7 @@
 * Current-starved delay cell with re-arm
 * ----------------------------------------------------------------
 
-.subckt starved_cell VDD VSS IN OUT VSTARVE REARM
+.subckt starved_cell VDD VSS IN OUT VSTARVE REARM FIRE
 
 * starving device, twice the VSTARVE diode
 * 0.7 um long: shorter lets channel-length modulation pull the code-31
@@ -15,23 +15,24 @@ XMS  MID   VSTARVE VDD VDD sg13_lv_pmos w=48u  l=0.7u  ng=8 as=10.2p ad=8.16p ps
 * The switch is sized for its drop at code 31, trim 63, 1.08 V and -20 C,
 * where its source sits near 0.7 V under an n-well at VDD. MID takes the
 * two inner drain strips, because every femtofarad on MID is shared onto
-* the ramp at the start. The reset empties about 130 fF within 0.1 ns, so
-* that the ring's first cell, re-armed through its input, restarts from
-* an empty ramp as the chain does.
+* the ramp at the start. The reset holds the ramp empty while IN is high
+* and clears a tripped ramp within 0.1 ns.
 XMSW RAMP  IN      MID VDD sg13_lv_pmos w=28u  l=0.13u ng=4 as=4.76p ad=7.14p ps=28u    pd=43.36u
 XMPD RAMP  IN      VSS VSS sg13_lv_nmos w=8u   l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8u
 
-* MID restore during the re-arm pulse
-* In the ring the first cell is re-armed about 1.4 ns after it tripped,
-* before the starving device has lifted MID back to VDD, and a lower MID
-* shares less charge onto the next ramp. The restore ends before the
-* switch opens, and stays off where REARM is tied low.
+* re-arm of the ring's first cell
+* The re-arm NMOS empties the ramp as soon as the pulse starts, before the
+* input buffer copy has turned the switch off, so MID is restored during
+* the pulse. In the ring MID would otherwise restart below VDD, and a
+* lower MID shares less charge onto the next ramp. The restore ends
+* before the switch opens. Both stay off where REARM is tied low.
 XMRN REARMB REARM  VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 XMRP REARMB REARM  VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 XMRM MID   REARMB  VDD VDD sg13_lv_pmos w=8u   l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8u
+XMRA RAMP  REARM   VSS VSS sg13_lv_nmos w=8u   l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8u
 
-* ramp capacitor, 78 fF of MIM for 3.0 ns at 54 uA a cell at tt
-XCR  RAMP  VSS cap_cmim w=7.2u l=7.2u
+* ramp capacitor, 67 fF of MIM for 3.0 ns at 54 uA a cell at tt
+XCR  RAMP  VSS cap_cmim w=6.7u l=6.7u
 
 * sensing inverter
 * PMOS-heavy, so that the trip follows VDD about as the start step does
@@ -42,11 +43,17 @@ XMP1 SENSE RAMP    VDD VDD sg13_lv_pmos w=5.4u l=0.13u ng=2 as=1.84p ad=0.92p ps
 
 * restoring stages, skewed for the falling output
 * The second stage is small so that it loads SENSE lightly. The last one
-* drives the next cell's switch and reset, and its rising edge ends the
-* ring's re-arm pulse.
+* drives the next cell's switch and reset.
 XMN2 SHARP SENSE   VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 XMP2 SHARP SENSE   VDD VDD sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 XMN3 OUT   SHARP   VSS VSS sg13_lv_nmos w=12u  l=0.13u ng=4 as=3.06p ad=2.04p ps=19.36u pd=12u
 XMP3 OUT   SHARP   VDD VDD sg13_lv_pmos w=6u   l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6u
+
+* trip flag for the ring's one-shot
+* A small copy of SENSE, high once the ramp has tripped, so that the
+* one-shot sees each cell two stages earlier than its output. Its trip
+* is high, because SENSE leaves VDD slowly at code 0.
+XMFN FIRE  SENSE   VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XMFP FIRE  SENSE   VDD VDD sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 
 .ends starved_cell
