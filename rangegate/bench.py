@@ -24,12 +24,13 @@ from .waves import WaveError, read_table
 ROOT = Path(__file__).resolve().parents[1]
 PARENTS = ["delay_chain", "replica_ring", "rangegate_core"]
 
-# one unit of each group of the DAC units, and the trim DAC's cascodes,
-# in the schematic's names
-DAC_UNITS = [("xcode.xub", "sg13_lv_nmos"), ("xcode.xu0", "sg13_lv_nmos"),
-             ("xcode.xu1", "sg13_lv_nmos"), ("xcode.xu2", "sg13_lv_nmos"),
-             ("xcode.xu3", "sg13_lv_nmos"), ("xcode.xu4", "sg13_lv_nmos"),
-             ("xtrim.xno", "sg13_lv_nmos"), ("xtrim.xnc", "sg13_lv_nmos"),
+# Code DAC weights by their tail nodes. The DAC is simulated from its
+# extracted layout, whose devices are renumbered, so each weight is judged
+# on a one-finger copy held at its tail's voltage.
+CODE_TAILS = ["base", "tail0", "tail1", "tail2", "tail3", "tail4"]
+
+# trim DAC units and cascodes, in the schematic's names
+DAC_UNITS = [("xtrim.xno", "sg13_lv_nmos"), ("xtrim.xnc", "sg13_lv_nmos"),
              ("xtrim.xmif", "sg13_lv_pmos"), ("xtrim.xmof", "sg13_lv_pmos"),
              ("xtrim.xmo0", "sg13_lv_pmos"), ("xtrim.xmos7", "sg13_lv_pmos"),
              ("xtrim.xci", "sg13_lv_pmos"), ("xtrim.xco", "sg13_lv_pmos")]
@@ -149,13 +150,23 @@ def chain_measure(prefix):
     ]
 
 
-def device_params(name):
-    """Model and sizes of one device of the starved cell, read from its schematic."""
-    for line in (ROOT / "spice/starved_cell.spice").read_text().splitlines():
+def device_params(name, block="starved_cell"):
+    """Model and sizes of one device of a block, read from its schematic."""
+    for line in (ROOT / f"spice/{block}.spice").read_text().splitlines():
         fields = line.split()
         if fields and fields[0].upper() == name:
             return " ".join(fields[5:])
-    raise BenchError(f"no device {name} in spice/starved_cell.spice")
+    raise BenchError(f"no device {name} in spice/{block}.spice")
+
+
+def unit_copies():
+    """One code DAC unit finger per weight, gate on VNM, drain held at the weight's tail."""
+    unit = device_params("XU0", "code_dac")
+    lines = []
+    for tail in CODE_TAILS:
+        lines += [f"XUNIT_{tail} unit_{tail} xdut.vnm 0 0 {unit}",
+                  f"EUNIT_{tail} unit_{tail} 0 xdut.xcode.{tail} 0 1"]
+    return lines
 
 
 def copies():
@@ -254,11 +265,15 @@ def headroom_bench():
                "let switch = v(mid1) - v(held)",
                "echo \"starve_margin = $&starve\"",
                "echo \"switch_drop = $&switch\"",
+               *[line for tail in CODE_TAILS for line in (
+                   f"let unit = @n.xunit_{tail}.nsg13_lv_nmos[vds] - @n.xunit_{tail}.nsg13_lv_nmos[vdss]",
+                   f"echo \"unit_margin_{tail} = $&unit\"")],
                *[line for unit, model in DAC_UNITS for line in (
                    f"let unit = abs(@n.xdut.{unit}.n{model}[vds]) - abs(@n.xdut.{unit}.n{model}[vdss])",
                    f"echo \"unit_margin_{unit.replace('.', '_')} = $&unit\"")]]
-    text = run_deck("headroom", circuit((2, 12)) + copies(), control)
-    names = [f"unit_margin_{unit.replace('.', '_')}" for unit, _ in DAC_UNITS]
+    text = run_deck("headroom", circuit((2, 12)) + copies() + unit_copies(), control)
+    names = [f"unit_margin_{tail}" for tail in CODE_TAILS]
+    names += [f"unit_margin_{unit.replace('.', '_')}" for unit, _ in DAC_UNITS]
     found = values(text, ["starve_margin", "switch_drop", "trip_voltage", *names])
     return {
         "starve_margin_mv": found["starve_margin"] * 1e3,
