@@ -61,7 +61,7 @@ done              CAL_DONE set, the delay code follows CODE_IN
 ========= ======= ===========================================================
 
 CAL_DONE rises 182 reference cycles after reset release. The target count is
-235 edges in a 400 ns window.
+250 edges in a 400 ns window.
 
 3.2 Triggering
 --------------

@@ -15,11 +15,12 @@ TRIM_BITS = 6
 TRIM_CODES = 1 << TRIM_BITS
 
 # Window count at which the search stops, the same as the logic's
-# TARGET_COUNT. It was set from the mean of the slow and fast corners' ring
-# periods at a chain delay of 3.0 ns. The search keeps a trim while its count
-# is at most the target, so it leaves the ring at or just above the period
-# whose count is one more.
-TARGET_COUNT = 235
+# TARGET_COUNT. The search keeps a trim while its count is at most the
+# target, so it leaves the ring between the period whose count is one more
+# and one trim step above it. The target is set half a step short of 3.0 ns
+# plus the mean of the slow and fast corners' re-arm overheads (0.19 ns), so
+# that the search rounds to the nearest trim.
+TARGET_COUNT = 250
 TARGET_PERIOD = 2 * WINDOW / (TARGET_COUNT + 1)
 
 # Largest trim step of the code-0 delay, as a share

@@ -157,7 +157,8 @@ XNS7   SEG7     SEGB7   VSS      VSS  sg13_lv_nmos w=0.3u   l=0.13u ng=1   as=0.
 XPS7   SEG7     SEGB7   VDD      VDD  sg13_lv_pmos w=0.6u   l=0.13u ng=1   as=0.204p  ad=0.204p  ps=1.88u    pd=1.88u
 
 * ---------------------------------------------------------------- VNM diode
-* eleven code DAC unit fingers, so the code DAC base copies it 1:1
-XMN    VNM      VNM     VSS      VSS  sg13_lv_nmos w=22u    l=4u    ng=11  as=4.48p   ad=4.48p   ps=28.48u   pd=28.48u
+* twelve code DAC unit fingers, so each unit carries a twelfth of the
+* master current and typical calibrates near the middle of the trim range
+XMN    VNM      VNM     VSS      VSS  sg13_lv_nmos w=24u    l=4u    ng=12  as=5.23p   ad=4.48p   ps=33.23u   pd=28.48u
 
 .ends trim_dac
