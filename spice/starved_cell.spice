@@ -5,41 +5,48 @@
 
 .subckt starved_cell VDD VSS IN OUT VSTARVE REARM
 
-* starving device, twice the bias diode
-XMS  MID   VSTARVE VDD VDD sg13_lv_pmos w=30u  l=1u    ng=6 as=6.8p  ad=5.1p  ps=42.72u pd=32.04u
+* starving device, twice the VSTARVE diode
+* 0.7 um long: shorter lets channel-length modulation pull the code-31
+* current down, longer releases a channel charge onto the ramp that grows
+* with the code and with fast transistors. 33.6 um2 for the mismatch budget.
+XMS  MID   VSTARVE VDD VDD sg13_lv_pmos w=48u  l=0.7u  ng=8 as=10.2p ad=8.16p ps=61.36u pd=48u
 
-* pull-up switch, ramp reset and re-arm
-* The reset NMOS clears the ramp within the trigger's 2 ns high time, and
-* the re-arm NMOS clears about 90 fF within the ring's short pulse.
-* The switch is 20 um wide so that it drops under 0.1 V at code 31 and
-* full trim in the slow cold corner.
-XMSW RAMP  IN      MID VDD sg13_lv_pmos w=20u  l=0.13u ng=4 as=5.1p  ad=3.4p  ps=32u    pd=21.4u
-XMPD RAMP  IN      VSS VSS sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-XMRA RAMP  REARM   VSS VSS sg13_lv_nmos w=6u   l=0.13u ng=2 as=2.04p ad=1.02p ps=13.4u  pd=6.68u
+* pull-up switch and ramp reset
+* The switch is sized for its drop at code 31, trim 63, 1.08 V and -20 C,
+* where its source sits near 0.7 V under an n-well at VDD. MID takes the
+* two inner drain strips, because every femtofarad on MID is shared onto
+* the ramp at the start. The reset empties about 130 fF within 0.1 ns, so
+* that the ring's first cell, re-armed through its input, restarts from
+* an empty ramp as the chain does.
+XMSW RAMP  IN      MID VDD sg13_lv_pmos w=28u  l=0.13u ng=4 as=4.76p ad=7.14p ps=28u    pd=43.36u
+XMPD RAMP  IN      VSS VSS sg13_lv_nmos w=8u   l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8u
 
-* Precharge MID to VDD whenever IN is high. The charge that MID shares
-* onto the ramp at each start is then nearly the same after a long idle
-* trigger as after the short re-arm pulse of the replica ring. The
-* precharge inverter is strong because MID must recover within that
-* pulse, and the 20 um switch has made MID larger.
-XMIN INB   IN      VSS VSS sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-XMIP INB   IN      VDD VDD sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-XMPC MID   INB     VDD VDD sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+* MID restore during the re-arm pulse
+* In the ring the first cell is re-armed about 1.4 ns after it tripped,
+* before the starving device has lifted MID back to VDD, and a lower MID
+* shares less charge onto the next ramp. The restore ends before the
+* switch opens, and stays off where REARM is tied low.
+XMRN REARMB REARM  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+XMRP REARMB REARM  VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XMRM MID   REARMB  VDD VDD sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 
-* ramp capacitor, 55 fF of MIM for 3.0 ns at 27 uA a cell at tt
-XCR  RAMP  VSS cap_cmim w=6u    l=6u
+* ramp capacitor, 78 fF of MIM for 3.0 ns at 54 uA a cell at tt
+XCR  RAMP  VSS cap_cmim w=7.2u l=7.2u
 
-* Three inverters restore the edge. The first is wide with its trip
-* point below mid-supply, because at 1.08 V and -20 C the two
-* thresholds nearly add up to the supply and a small sensing inverter
-* adds a delay that does not scale with the starving current. The next
-* two are skewed for the falling output edge, and the last drives the
-* next cell's 20 um switch and precharge inverter.
-XMN1 SENSE RAMP    VSS VSS sg13_lv_nmos w=8u   l=0.13u ng=3 as=1.81p ad=1.81p ps=12u    pd=12u
-XMP1 SENSE RAMP    VDD VDD sg13_lv_pmos w=8u   l=0.13u ng=3 as=1.81p ad=1.81p ps=12u    pd=12u
+* sensing inverter
+* PMOS-heavy, so that the trip follows VDD about as the start step does
+* and the timed swing holds over the corners. 1.1 um2 of gate, about
+* 15 fF on the ramp, for a trip sigma near 3.4 mV.
+XMN1 SENSE RAMP    VSS VSS sg13_lv_nmos w=3u   l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u  pd=6.68u
+XMP1 SENSE RAMP    VDD VDD sg13_lv_pmos w=5.4u l=0.13u ng=2 as=1.84p ad=0.92p ps=12.16u pd=5.4u
+
+* restoring stages, skewed for the falling output
+* The second stage is small so that it loads SENSE lightly. The last one
+* drives the next cell's switch and reset, and its rising edge ends the
+* ring's re-arm pulse.
 XMN2 SHARP SENSE   VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-XMP2 SHARP SENSE   VDD VDD sg13_lv_pmos w=6u   l=0.13u ng=2 as=2.04p ad=1.02p ps=13.4u  pd=6.68u
-XMN3 OUT   SHARP   VSS VSS sg13_lv_nmos w=8u   l=0.13u ng=3 as=1.81p ad=1.81p ps=12u    pd=12u
-XMP3 OUT   SHARP   VDD VDD sg13_lv_pmos w=6u   l=0.13u ng=2 as=2.04p ad=1.02p ps=13.4u  pd=6.68u
+XMP2 SHARP SENSE   VDD VDD sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+XMN3 OUT   SHARP   VSS VSS sg13_lv_nmos w=12u  l=0.13u ng=4 as=3.06p ad=2.04p ps=19.36u pd=12u
+XMP3 OUT   SHARP   VDD VDD sg13_lv_pmos w=6u   l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6u
 
 .ends starved_cell
