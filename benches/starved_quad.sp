@@ -1,0 +1,70 @@
+Range gate starved quad testbench
+* ----------------------------------------------------------------
+* starved_quad.sp
+* Chain and ring path delays of the drawn quad
+* ----------------------------------------------------------------
+.include $ROOT/spice/starve_diode.spice
+.include $ROOT/spice/in_buffer.spice
+.include $ROOT/spice/out_buffer.spice
+.include $ROOT/spice/ring_oneshot.spice
+
+* In the diode, 12.6 uA gives 54 uA in a starving device with MID at
+* 0.6 V at tt, by the operating point.
+.param ibias=12.6u
+
+.option method=gear reltol=1e-4
+
+* ---------------------------------------------------------------- supply
+VDD vdd 0 {vdd}
+
+* ---------------------------------------------------------------- bias line
+XBIAS vdd vstarve starve_diode
+IBIAS vstarve 0 {ibias}
+
+* ---------------------------------------------------------------- trigger through 50 ohm
+* One falling edge drives both input buffer copies. In the ring the
+* buffer's input is the re-arm pulse, so it also drives PULSE.
+VTRIG trig_source 0 PWL(0 {vdd} 1n {vdd} 1.05n 0)
+RTRIG trig_source trig 50
+XINC vdd 0 trig in_b  in_buffer
+XINR vdd 0 trig rin_b in_buffer
+
+* ---------------------------------------------------------------- quad
+XDUT vdd 0 vstarve in_b mid_dly dly rin_b a_out b_out trig starved_quad
+
+* ---------------------------------------------------------------- chain loads
+* Copies of the chain's own output loads, which stand for the ring's
+* one-shot and clock tap, then the output buffer and its 60 fF.
+XMTN tap_chain  mid_dly 0   0   sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMTP tap_chain  mid_dly vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u
+XMDN load_chain dly     0   0   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMDP load_chain dly     vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.4u pd=6.68u
+XOUTC vdd 0 dly out out_buffer
+XCOUT out 0 cap_cmim w=6.26u l=6.26u
+
+* ---------------------------------------------------------------- ring loads
+* The ring's one-shot, held off, its clock tap's first stage, and the
+* output buffer copy with its 60 fF.
+XSHOT vdd 0 b_out a_out 0 shot ring_oneshot
+XMTN1 tap_ring a_out 0   0   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTP1 tap_ring a_out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XOUTR vdd 0 b_out x out_buffer
+XCX   x 0 cap_cmim w=6.26u l=6.26u
+
+* Both delays are taken at half the supply on the falling edges.
+.control
+save v(trig) v(in_b) v(dly) v(rin_b) v(b_out)
+tran 1n 8n 0 10p
+let half = 0.5*v(trig)[0]
+meas tran chain_in  when v(in_b)=$&half  fall=1
+meas tran chain_out when v(dly)=$&half   fall=1
+meas tran ring_in   when v(rin_b)=$&half fall=1
+meas tran ring_out  when v(b_out)=$&half fall=1
+let chain_ns = (chain_out - chain_in)*1e9
+let ring_ns = (ring_out - ring_in)*1e9
+let ratio = ring_ns/chain_ns
+echo "chain_delay_ns = $&chain_ns"
+echo "ring_delay_ns = $&ring_ns"
+echo "path_ratio = $&ratio"
+.endc
+.end
