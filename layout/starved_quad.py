@@ -62,7 +62,8 @@ GATE_NETS = {"REARMB": "XMRM", "RAMP": "XMP1", "SENSE": "XMP2", "SHARP": "XMP3"}
 # ---------------------------------------------------------------- spacing (um)
 MARGIN      = 0.6     # slice edge to the nearest diffusion
 DEVICE_GAP  = 0.7     # diffusion to diffusion in a row, for the pSD space
-LINK_OFFSET = 0.35    # right diffusion edge to the drain link centre
+LINK_OFFSET = 0.3     # right diffusion edge to the drain link centre
+LINK_TO_ROW = 0.6     # drain link centre to the next diffusion
 GATE_GAP    = 2.0     # NMOS top to PMOS bottom
 WIRE        = 0.30    # metal2 to metal4 wires
 TRACK_LOW   = 0.6     # lower link track centre
@@ -241,11 +242,11 @@ for pmos_name, nmos_name, output in PAIRS:
         nmos.strap(output, low_strap, reach=link)
         pmos.strap(output, high_strap, reach=link)
         vwire("metal2", link, low_strap, high_strap)
-        x = link + LINK_OFFSET + DEVICE_GAP - 0.1
+        x = link + LINK_TO_ROW
     else:
         x = right + DEVICE_GAP
 
-slice_width = max(x + MARGIN - DEVICE_GAP, SIZES["XMS"][3] * (SIZES["XMS"][2] + 0.38) + 0.3 + 2 * MARGIN,
+slice_width = max(links["OUT"] + WIRE / 2 + MARGIN / 2, SIZES["XMS"][3] * (SIZES["XMS"][2] + 0.38) + 0.3 + 2 * MARGIN,
                   CAP_W + 1.2 + 0.6)
 
 # outputs of each pair to the next gate, at the middle of the gap
@@ -254,12 +255,15 @@ for net, gate_device in GATE_NETS.items():
     hwire("metal2", links[net], pins[gate_device], gate_mid)
 
 # ---------------------------------------------------------------- MID node
-# The switch's MID strap sits high, so that the MID line to the starving
-# device leaves upwards and crosses no other strap.
+# MID is strapped along the switch's far end, next to the starving
+# device, because every femtofarad on MID is shared onto the ramp.
 switch, restore = devices["XMSW"], devices["XMRM"]
-mid_y = p_edge + min(switch.finger, restore.finger) - 0.35
-switch.strap("MID", mid_y, reach=restore.columns_of("MID")[0])
-restore.strap("MID", mid_y)
+mid_y = switch.strap_height(near_gate=False)
+restore_x = restore.columns_of("MID")[0]
+restore_y = restore.strap_height(near_gate=False)
+switch.strap("MID", mid_y, reach=restore_x)
+restore.strap("MID", restore_y)
+vwire("metal2", restore_x, restore_y, mid_y)
 mid_x = switch.columns_of("MID")[-1]
 
 # ---------------------------------------------------------------- starving device
@@ -321,12 +325,18 @@ width = pitch * len(CELLS)
 for number in range(len(CELLS)):
     top.insert(pya.DCellInstArray(slice_cell.cell_index(), pya.DTrans(number * pitch, 0)))
 
+def tie_contacts(y):
+    count = int((width - 1.1) / 0.5) + 1
+    first = (width - 0.5 * (count - 1)) / 2
+    for n in range(count):
+        square("cont", first + 0.5 * n, y, 0.16, top)
+
+
 # VSS rail and substrate tie
 box("metal1", 0, RAIL_LOW, width, rail_high, top)
 box("activ", 0.3, RAIL_LOW + 0.2, width - 0.3, rail_high - 0.2, top)
 box("psd", 0.2, RAIL_LOW + 0.1, width - 0.2, rail_high - 0.1, top)
-for n in range(int((width - 0.8) / 0.5) + 1):
-    square("cont", 0.55 + 0.5 * n, rail_mid, 0.16, top)
+tie_contacts(rail_mid)
 label("metal1", "VSS", 0.4, rail_mid)
 
 # n-well, VDD rail and well tie
@@ -336,8 +346,7 @@ box("nwell", 0, nwell_low, width, nwell_high, top)
 vdd_mid = (vdd_low + vdd_high) / 2
 box("metal1", 0, vdd_low, width, vdd_high, top)
 box("activ", 0.3, vdd_mid - 0.2, width - 0.3, vdd_mid + 0.2, top)
-for n in range(int((width - 0.8) / 0.5) + 1):
-    square("cont", 0.55 + 0.5 * n, vdd_mid, 0.16, top)
+tie_contacts(vdd_mid)
 label("metal1", "VDD", 0.4, vdd_mid)
 
 # VSTARVE along all four starving gates
