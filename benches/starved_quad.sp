@@ -11,6 +11,7 @@ Range gate starved quad testbench
 * In the diode, 12.6 uA gives 54 uA in a starving device with MID at
 * 0.6 V at tt, by the operating point.
 .param ibias=12.6u
+.param rearm=1
 
 .option method=gear reltol=1e-4
 
@@ -21,16 +22,19 @@ VDD vdd 0 {vdd}
 XBIAS vdd vstarve starve_diode
 IBIAS vstarve 0 {ibias}
 
-* ---------------------------------------------------------------- trigger through 50 ohm
+* ---------------------------------------------------------------- trigger and re-arm through 50 ohm
 * One falling edge drives both input buffer copies. In the ring the
-* buffer's input is the re-arm pulse, so it also drives PULSE.
-VTRIG trig_source 0 PWL(0 {vdd} 1n {vdd} 1.05n 0)
-RTRIG trig_source trig 50
+* buffer's input is the re-arm pulse, so PULSE falls with it, from a
+* source of its own so that it can also be held low.
+VTRIG  trig_source  0 PWL(0 {vdd} 1n {vdd} 1.05n 0)
+RTRIG  trig_source  trig 50
+VPULSE pulse_source 0 PWL(0 {rearm*vdd} 1n {rearm*vdd} 1.05n 0)
+RPULSE pulse_source pulse 50
 XINC vdd 0 trig in_b  in_buffer
 XINR vdd 0 trig rin_b in_buffer
 
 * ---------------------------------------------------------------- quad
-XDUT vdd 0 vstarve in_b mid_dly dly rin_b a_out b_out trig starved_quad
+XDUT vdd 0 vstarve in_b mid_dly dly rin_b a_out b_out pulse starved_quad
 
 * ---------------------------------------------------------------- chain loads
 * Copies of the chain's own output loads, which stand for the ring's
@@ -51,7 +55,9 @@ XMTP1 tap_ring a_out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps
 XOUTR vdd 0 b_out x out_buffer
 XCX   x 0 cap_cmim w=6.26u l=6.26u
 
-* Both delays are taken at half the supply on the falling edges.
+* Both delays are taken at half the supply on the falling edges. The
+* second run holds PULSE low, so that the ring's first cell restores no
+* MID and only the layout and the loads set the ratio.
 .control
 save v(trig) v(in_b) v(dly) v(rin_b) v(b_out)
 tran 1n 8n 0 10p
@@ -66,5 +72,16 @@ let ratio = ring_ns/chain_ns
 echo "chain_delay_ns = $&chain_ns"
 echo "ring_delay_ns = $&ring_ns"
 echo "path_ratio = $&ratio"
+
+alterparam rearm = 0
+reset
+tran 1n 8n 0 10p
+let half = 0.5*v(trig)[0]
+meas tran idle_chain_in  when v(in_b)=$&half  fall=1
+meas tran idle_chain_out when v(dly)=$&half   fall=1
+meas tran idle_ring_in   when v(rin_b)=$&half fall=1
+meas tran idle_ring_out  when v(b_out)=$&half fall=1
+let idle_ratio = (idle_ring_out - idle_ring_in)/(idle_chain_out - idle_chain_in)
+echo "match_ratio = $&idle_ratio"
 .endc
 .end

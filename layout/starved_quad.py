@@ -12,14 +12,15 @@ import pya
 OUTPUT = globals().get("output") or os.environ.get("STARVED_QUAD_GDS") or "build/layout/starved_quad.gds"
 
 # ---------------------------------------------------------------- device sizes
-# Total width, length and fingers of each device of the cell netlist, in um.
+# Each device of the cell netlist: total width and length in um, fingers.
 SIZES = {
+    #        kind    width  length fingers
     "XMS":  ("pmos", 48.0, 0.70, 8),
     "XMSW": ("pmos", 28.0, 0.13, 4),
     "XMPD": ("nmos",  8.0, 0.13, 2),
-    "XMRN": ("nmos",  0.5, 0.13, 1),
+    "XMRN": ("nmos",  1.0, 0.13, 1),
     "XMRP": ("pmos",  1.0, 0.13, 1),
-    "XMRM": ("pmos",  4.0, 0.13, 1),
+    "XMRM": ("pmos",  8.0, 0.13, 2),
     "XMN1": ("nmos",  3.0, 0.13, 1),
     "XMP1": ("pmos",  5.4, 0.13, 2),
     "XMN2": ("nmos",  1.0, 0.13, 1),
@@ -51,11 +52,13 @@ PAIRS = [
     ("XMP3", "XMN3", "OUT"),
 ]
 COLUMN_NETS = {
-    "XMS":  ("VDD", "MID"),   "XMSW": ("RAMP", "MID"),   "XMPD": ("VSS", "RAMP"),
-    "XMRP": ("VDD", "REARMB"), "XMRN": ("VSS", "REARMB"), "XMRM": ("VDD", "MID"),
-    "XMP1": ("VDD", "SENSE"),  "XMN1": ("VSS", "SENSE"),
-    "XMP2": ("VDD", "SHARP"),  "XMN2": ("VSS", "SHARP"),
-    "XMP3": ("VDD", "OUT"),    "XMN3": ("VSS", "OUT"),
+    "XMS":  ("VDD",  "MID"),
+    "XMSW": ("RAMP", "MID"),    "XMPD": ("VSS", "RAMP"),
+    "XMRP": ("VDD",  "REARMB"), "XMRN": ("VSS", "REARMB"),
+    "XMRM": ("VDD",  "MID"),
+    "XMP1": ("VDD",  "SENSE"),  "XMN1": ("VSS", "SENSE"),
+    "XMP2": ("VDD",  "SHARP"),  "XMN2": ("VSS", "SHARP"),
+    "XMP3": ("VDD",  "OUT"),    "XMN3": ("VSS", "OUT"),
 }
 GATE_NETS = {"REARMB": "XMRM", "RAMP": "XMP1", "SENSE": "XMP2", "SHARP": "XMP3"}
 
@@ -136,6 +139,15 @@ def via_up(x, y, lowest, highest, cell=slice_cell):
     square(f"metal{highest}", x, y, 0.42, cell)
 
 
+def diffusion_width(name):
+    _, _, length, fingers = SIZES[name]
+    return 0.3 + fingers * (length + 0.38)
+
+
+def finger_width(name):
+    return SIZES[name][1] / SIZES[name][3]
+
+
 def poly_contact(x, y):
     square("poly", x, y, 0.30)
     square("cont", x, y, 0.16)
@@ -193,8 +205,8 @@ class Device:
 
 
 # ---------------------------------------------------------------- vertical plan
-n_tallest = max(SIZES[n][1] / SIZES[n][3] for _, n, _ in PAIRS if n)
-p_tallest = max(SIZES[p][1] / SIZES[p][3] for p, _, _ in PAIRS)
+n_tallest = max(finger_width(nmos) for _, nmos, _ in PAIRS if nmos)
+p_tallest = max(finger_width(pmos) for pmos, _, _ in PAIRS)
 rail_high = RAIL_LOW + RAIL_H
 n_edge = rail_high + RAIL_TO_ROW + n_tallest
 p_edge = n_edge + GATE_GAP
@@ -246,8 +258,7 @@ for pmos_name, nmos_name, output in PAIRS:
     else:
         x = right + DEVICE_GAP
 
-slice_width = max(links["OUT"] + WIRE / 2 + MARGIN / 2, SIZES["XMS"][3] * (SIZES["XMS"][2] + 0.38) + 0.3 + 2 * MARGIN,
-                  CAP_W + 1.2 + 0.6)
+slice_width = max(links["OUT"] + WIRE / 2 + MARGIN / 2, diffusion_width("XMS") + 2 * MARGIN, CAP_W + 1.8)
 
 # outputs of each pair to the next gate, at the middle of the gap
 for net, gate_device in GATE_NETS.items():
@@ -267,8 +278,8 @@ vwire("metal2", restore_x, restore_y, mid_y)
 mid_x = switch.columns_of("MID")[-1]
 
 # ---------------------------------------------------------------- starving device
-starve_x = (slice_width - (SIZES["XMS"][3] * (SIZES["XMS"][2] + 0.38) + 0.3)) / 2
-starve = Device("XMS", starve_x, starve_edge + SIZES["XMS"][1] / SIZES["XMS"][3], gate_above=True)
+starve_x = (slice_width - diffusion_width("XMS")) / 2
+starve = Device("XMS", starve_x, starve_edge + finger_width("XMS"), gate_above=True)
 starve.to_rail("VDD", vdd_high)
 starve_strap = starve.strap_height(near_gate=False)
 starve.strap("MID", starve_strap, reach=mid_x)
@@ -325,6 +336,7 @@ width = pitch * len(CELLS)
 for number in range(len(CELLS)):
     top.insert(pya.DCellInstArray(slice_cell.cell_index(), pya.DTrans(number * pitch, 0)))
 
+
 def tie_contacts(y):
     count = int((width - 1.1) / 0.5) + 1
     first = (width - 0.5 * (count - 1)) / 2
@@ -354,7 +366,9 @@ box("metal1", 0, vstarve_y - 0.13, width, vstarve_y + 0.13, top)
 label("metal1", "VSTARVE", 0.4, vstarve_y)
 
 # re-arm inputs tied low, links and ports
-tracks = {"MID_DLY": TRACK_HIGH, "A_OUT": TRACK_LOW}
+inputs = [cell[1] for cell in CELLS]
+linked = [cell[2] for cell in CELLS if cell[2] in inputs]
+tracks = dict(zip(linked, (TRACK_HIGH, TRACK_LOW)))
 for number, (_, input_net, output_net, rearm_net) in enumerate(CELLS):
     left = number * pitch
     if rearm_net == "VSS":

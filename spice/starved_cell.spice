@@ -26,9 +26,9 @@ XMPD RAMP  IN      VSS VSS sg13_lv_nmos w=8u   l=0.13u ng=2 as=2.72p ad=1.36p ps
 * before the starving device has lifted MID back to VDD, and a lower MID
 * shares less charge onto the next ramp. The restore ends before the
 * switch opens, and stays off where REARM is tied low.
-XMRN REARMB REARM  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+XMRN REARMB REARM  VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 XMRP REARMB REARM  VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-XMRM MID   REARMB  VDD VDD sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+XMRM MID   REARMB  VDD VDD sg13_lv_pmos w=8u   l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8u
 
 * ramp capacitor, 78 fF of MIM for 3.0 ns at 54 uA a cell at tt
 XCR  RAMP  VSS cap_cmim w=7.2u l=7.2u
