@@ -8,9 +8,9 @@ Range gate starved quad testbench
 .include $ROOT/spice/out_buffer.spice
 .include $ROOT/spice/ring_oneshot.spice
 
-* In the diode, 12.6 uA gives 54 uA in a starving device with MID at
+* In the diode, 26.7 uA gives 54 uA in a starving device with MID at
 * 0.6 V at tt, by the operating point.
-.param ibias=12.6u
+.param ibias=26.7u
 .param rearm=1
 
 .option method=gear reltol=1e-4
@@ -34,24 +34,30 @@ XINC vdd 0 trig in_b  in_buffer
 XINR vdd 0 trig rin_b in_buffer
 
 * ---------------------------------------------------------------- quad
-XDUT vdd 0 vstarve in_b mid_dly dly rin_b a_out b_out pulse starved_quad
+XDUT vdd 0 vstarve in_b mid_dly dly rin_b a_out b_out pulse a_fire b_fire fire1 fire2 starved_quad
 
 * ---------------------------------------------------------------- chain loads
-* Copies of the chain's own output loads, which stand for the ring's
-* one-shot and clock tap, then the output buffer and its 60 fF.
-XMTN tap_chain  mid_dly 0   0   sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMTP tap_chain  mid_dly vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u
-XMDN load_chain dly     0   0   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMDP load_chain dly     vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.4u pd=6.68u
+* As in the delay chain: a copy of a one-shot input on each trip flag,
+* a copy of the clock tap's first stage on MID_DLY, then the output
+* buffer and its 60 fF.
+XMFN1 flag1     fire1   0   0   sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMFP1 flag1     fire1   vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMFN2 flag2     fire2   0   0   sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMFP2 flag2     fire2   vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMTN  tap_chain mid_dly 0   0   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTP  tap_chain mid_dly vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XOUTC vdd 0 dly out out_buffer
 XCOUT out 0 cap_cmim w=6.26u l=6.26u
 
 * ---------------------------------------------------------------- ring loads
-* The ring's one-shot, held off, its clock tap's first stage, and the
-* output buffer copy with its 60 fF.
-XSHOT vdd 0 b_out a_out 0 shot ring_oneshot
-XMTN1 tap_ring a_out 0   0   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMTP1 tap_ring a_out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* As in the replica ring: the one-shot on both trip flags, enabled but
+* with its output left open because the bench drives PULSE, the clock
+* tap on A_OUT, and the output buffer copy with its 60 fF.
+XSHOT vdd 0 b_fire a_fire vdd shot ring_oneshot
+XMTN1 tap_ring a_out    0   0   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTP1 tap_ring a_out    vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMTN2 ring_clk tap_ring 0   0   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTP2 ring_clk tap_ring vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XOUTR vdd 0 b_out x out_buffer
 XCX   x 0 cap_cmim w=6.26u l=6.26u
 

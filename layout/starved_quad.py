@@ -21,33 +21,39 @@ SIZES = {
     "XMRN": ("nmos",  1.0, 0.13, 1),
     "XMRP": ("pmos",  1.0, 0.13, 1),
     "XMRM": ("pmos",  8.0, 0.13, 2),
+    "XMRA": ("nmos",  8.0, 0.13, 2),
     "XMN1": ("nmos",  3.0, 0.13, 1),
     "XMP1": ("pmos",  5.4, 0.13, 2),
     "XMN2": ("nmos",  1.0, 0.13, 1),
     "XMP2": ("pmos",  4.0, 0.13, 1),
     "XMN3": ("nmos", 12.0, 0.13, 4),
     "XMP3": ("pmos",  6.0, 0.13, 2),
+    "XMFN": ("nmos",  1.0, 0.13, 1),
+    "XMFP": ("pmos",  2.0, 0.13, 1),
 }
-CAP_W, CAP_L = 7.2, 7.2
+CAP_W, CAP_L = 6.7, 6.7
 
 # ---------------------------------------------------------------- cells and nets
 # Chain and ring alternate, so both paths span the same distance and
 # every link runs over two slices.
 CELLS = [
-    ("XCELL1", "IN_B",    "MID_DLY", "VSS"),
-    ("XCELA",  "RIN_B",   "A_OUT",   "PULSE"),
-    ("XCELL2", "MID_DLY", "DLY",     "VSS"),
-    ("XCELB",  "A_OUT",   "B_OUT",   "VSS"),
+    #  instance  input      output     re-arm   trip flag
+    ("XCELL1", "IN_B",    "MID_DLY", "VSS",   "FIRE1"),
+    ("XCELA",  "RIN_B",   "A_OUT",   "PULSE", "A_FIRE"),
+    ("XCELL2", "MID_DLY", "DLY",     "VSS",   "FIRE2"),
+    ("XCELB",  "A_OUT",   "B_OUT",   "VSS",   "B_FIRE"),
 ]
 
 # Columns of the pair row from left to right: (PMOS, NMOS, net between
 # them). Even diffusion columns take the first net of each device, odd
-# ones the second.
+# ones the second. XMRA sits under XMRM but takes its gate from the
+# re-arm inverter's poly, because the two gates are REARM and REARMB.
 PAIRS = [
     ("XMRP", "XMRN", "REARMB"),
-    ("XMRM", None,   None),
+    ("XMRM", "XMRA", None),
     ("XMSW", "XMPD", "RAMP"),
     ("XMP1", "XMN1", "SENSE"),
+    ("XMFP", "XMFN", "FIRE"),
     ("XMP2", "XMN2", "SHARP"),
     ("XMP3", "XMN3", "OUT"),
 ]
@@ -55,12 +61,15 @@ COLUMN_NETS = {
     "XMS":  ("VDD",  "MID"),
     "XMSW": ("RAMP", "MID"),    "XMPD": ("VSS", "RAMP"),
     "XMRP": ("VDD",  "REARMB"), "XMRN": ("VSS", "REARMB"),
-    "XMRM": ("VDD",  "MID"),
+    "XMRM": ("VDD",  "MID"),    "XMRA": ("VSS", "RAMP"),
     "XMP1": ("VDD",  "SENSE"),  "XMN1": ("VSS", "SENSE"),
     "XMP2": ("VDD",  "SHARP"),  "XMN2": ("VSS", "SHARP"),
     "XMP3": ("VDD",  "OUT"),    "XMN3": ("VSS", "OUT"),
+    "XMFP": ("VDD",  "FIRE"),   "XMFN": ("VSS", "FIRE"),
 }
-GATE_NETS = {"REARMB": "XMRM", "RAMP": "XMP1", "SENSE": "XMP2", "SHARP": "XMP3"}
+GATE_NETS = {"REARMB": ["XMRM"], "RAMP": ["XMP1"], "SENSE": ["XMFP", "XMP2"], "SHARP": ["XMP3"]}
+SHARED_BARS = {"XMRA": "XMRN"}
+METAL3_LINKS = {"FIRE"}
 
 # ---------------------------------------------------------------- spacing (um)
 MARGIN      = 0.6     # slice edge to the nearest diffusion
@@ -233,7 +242,7 @@ for pmos_name, nmos_name, output in PAIRS:
 
     # gates joined through the first finger, pad in the gap
     pad_x = pmos.gates[0]
-    low = nmos.gate_bar() if nmos else gate_mid
+    low = nmos.gate_bar() if nmos and nmos_name not in SHARED_BARS else gate_mid
     high = pmos.gate_bar()
     box("poly", pad_x - pmos.length / 2, low, pad_x + pmos.length / 2, high)
     poly_contact(pad_x, gate_mid)
@@ -253,17 +262,32 @@ for pmos_name, nmos_name, output in PAIRS:
         high_strap = pmos.strap_height(near_gate=True)
         nmos.strap(output, low_strap, reach=link)
         pmos.strap(output, high_strap, reach=link)
-        vwire("metal2", link, low_strap, high_strap)
+        if output in METAL3_LINKS:
+            via_up(link, low_strap, 2, 3)
+            via_up(link, high_strap, 2, 3)
+            vwire("metal3", link, 0.15, high_strap)
+        else:
+            vwire("metal2", link, low_strap, high_strap)
         x = link + LINK_TO_ROW
     else:
         x = right + DEVICE_GAP
 
 slice_width = max(links["OUT"] + WIRE / 2 + MARGIN / 2, diffusion_width("XMS") + 2 * MARGIN, CAP_W + 1.8)
 
-# outputs of each pair to the next gate, at the middle of the gap
-for net, gate_device in GATE_NETS.items():
-    via1(pins[gate_device], gate_mid)
-    hwire("metal2", links[net], pins[gate_device], gate_mid)
+# outputs of each pair to the next gates, at the middle of the gap
+# The trip flag's link is on metal3, so SENSE passes under it.
+for net, gate_devices in GATE_NETS.items():
+    for gate_device in gate_devices:
+        via1(pins[gate_device], gate_mid)
+    hwire("metal2", links[net], max(pins[gate_device] for gate_device in gate_devices), gate_mid)
+
+# re-arm NMOS gate on the re-arm inverter's poly bar, drain to the reset
+for name, owner in SHARED_BARS.items():
+    device, source = devices[name], devices[owner]
+    box("poly", source.gates[0] - source.length / 2, device.top + 0.18,
+        device.gates[-1] + device.length / 2, device.top + 0.62)
+rearm_pull, reset = devices["XMRA"], devices["XMPD"]
+rearm_pull.strap("RAMP", rearm_pull.strap_height(near_gate=True), reach=reset.columns_of("RAMP")[0])
 
 # ---------------------------------------------------------------- MID node
 # MID is strapped along the switch's far end, next to the starving
@@ -312,7 +336,7 @@ if not (plate_x - CAP_W / 2 + 0.45 <= ramp_x - 0.82 and ramp_x + 0.82 <= plate_x
 
 # Bottom plate down to the VSS rail, at the two outermost places clear
 # of the metal3 stubs.
-stubs = [pins["XMRP"], pins["XMSW"], links["OUT"]]
+stubs = [pins["XMRP"], pins["XMSW"], links["OUT"], links["FIRE"]]
 rail_mid = RAIL_LOW + RAIL_H / 2
 box("metal5", plate_left, RAIL_LOW, plate_right, cap_low)
 places = [plate_left + 0.3 + 0.05 * n for n in range(int((plate_right - plate_left - 0.6) / 0.05) + 1)]
@@ -323,12 +347,12 @@ for place in (places[0], places[-1]):
     via_up(place, rail_mid, 1, 5)
 
 # ---------------------------------------------------------------- stubs to the bottom edge
-# Input, output and re-arm leave on metal3 and run down to the bottom
-# edge, over both link tracks, in every slice alike.
+# Input, output, re-arm and trip flag leave on metal3 and run down to
+# the bottom edge, over both link tracks, in every slice alike.
 for x_stub, from_metal in ((pins["XMSW"], 1), (pins["XMRP"], 1), (links["OUT"], 2)):
     via_up(x_stub, gate_mid, from_metal, 3)
     vwire("metal3", x_stub, 0.15, gate_mid)
-in_x, rearm_x, out_x = pins["XMSW"], pins["XMRP"], links["OUT"]
+in_x, rearm_x, out_x, fire_x = pins["XMSW"], pins["XMRP"], links["OUT"], links["FIRE"]
 
 # ---------------------------------------------------------------- quad
 pitch = slice_width
@@ -369,12 +393,13 @@ label("metal1", "VSTARVE", 0.4, vstarve_y)
 inputs = [cell[1] for cell in CELLS]
 linked = [cell[2] for cell in CELLS if cell[2] in inputs]
 tracks = dict(zip(linked, (TRACK_HIGH, TRACK_LOW)))
-for number, (_, input_net, output_net, rearm_net) in enumerate(CELLS):
+for number, (_, input_net, output_net, rearm_net, fire_net) in enumerate(CELLS):
     left = number * pitch
     if rearm_net == "VSS":
         via_up(left + rearm_x, rail_mid, 1, 3, top)
     else:
         label("metal3", rearm_net, left + rearm_x, 0.3)
+    label("metal3", fire_net, left + fire_x, 0.3)
     for net, x_stub in ((input_net, in_x), (output_net, out_x)):
         if net in tracks:
             via_up(left + x_stub, tracks[net], 2, 3, top)
