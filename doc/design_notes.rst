@@ -183,3 +183,95 @@ with the extracted DAC and 243 s with its schematic, both run at the same
 time on an otherwise quiet machine, and gave the same period (3.2609 ns).
 The dummy ring is the largest share that could still be cut, for example by
 drawing the top and bottom dummy rows with long gates. Ring bench, tt.
+
+18. Ramp start without the MID precharge
+========================================
+
+The first build's ramp stepped by 0.12 to 0.35 V at code 0 and 0.20 to
+0.48 V at code 31 within 50 ps of IN_B falling, because the MID precharge was
+still on while the switch opened and MID then shared its charge onto the ramp
+(cell bench at trim 32, all five corners, before any change). The precharge
+and its inverter were removed, so the starving device alone lifts MID to VDD
+while the switch is off. With 150 fF of MIM the step fell to 0.02 to 0.08 V
+at code 0 (cell bench, scratch copy, tt, ss_cold and ff_hot). In the cell as
+built, with 67 fF of MIM and a 28 um switch, the step is 0.03 V (ss_cold),
+0.10 V (tt) and 0.17 V (ff_hot) at code 0, and 0.13 to 0.34 V at code 31,
+because the share still ends at the switch's threshold (cell bench at trim
+32, schematic, at 8b4b725). The timed swing at code 31 therefore still moves
+from 0.40 V (ff_hot) to 0.60 V (ss_cold), and the ramp-time ratio of codes 0
+and 31 is 3.22 (ss_cold) to 3.87 (ff_hot) against 3.82.
+
+19. Bias line kick
+==================
+
+The kick testbench compares an isolated trigger with one inside a 20 MHz
+train at code 0. At tt the two delays differ by 0.11% (3.043 and 3.046 ns),
+and the bias line moves by 0.11 mV, far under the 5% that the hand estimate
+of the plan's review gave, because the line is held by the diode at half the
+starving device and 10 pF. No compensating capacitor was added (kick bench,
+tt, schematic, during the cell rework).
+
+20. Bias path and ratio trim
+============================
+
+On the first build's bias path the master current moved by -5.9% (ss_cold)
+and +5.1% (ff_hot) at trim 27, and the VSTARVE diode current by -10.9% and
++9.2%, because the NMOS trim units ran with their drains 0.2 to 0.4 V above
+VNT. The bias mirror is now a cascoded diode, the trim DAC an NMOS copy of
+2.8 IREF cascoded from the IREF pin and a PMOS ratio mirror whose diode takes
+252 - t unit fingers and whose output takes 188 + t, with cascodes on both
+sides. The master current now moves by -0.9 to +1.1% over the corners. The
+plan's 160 and 280 gave a first step of 0.986% of current, over the row of
+0.95%, so the law uses 188 and 252 (range 1.772 to 1.775). A cascode bias
+diode of 2 um by 2 um left the unit drains 10 to 70 mV under VDD and
+collapsed the range to 1.04 to 1.43. A 0.5 um by 1.3 um diode compressed the
+top of the range under 1.75. The diode is 0.5 um by 3 um. With 0.4 um by 3 um
+units, 9 mismatch samples gave a worst step of 1.078%, so the units are
+0.5 um by 4 um (trim_dac bench, tt, ss_cold and ff_hot, schematic).
+
+21. Placement of typical in the trim range
+==========================================
+
+With the VNM diode at 11 code DAC units the chain was about 15% fast at
+trim 32: at the target period of 3.19 ns, tt calibrates near trim 14, ss_cold
+near trim 48 and ff_hot below trim 0, so trim_range_slow would miss at ff_hot
+(ring bench at trim 32, five corners, schematic, at 7dedd2d). The supply at
+trim 63 and code 31 was 253 uA against 250 uA (supply bench, tt, same
+commit). The VNM diode is now 12 units, so each code DAC unit carries a
+twelfth of the master current, typical lands near the middle of the range
+and the supply falls with the starving current.
+
+22. Ring overhead with trip flags
+=================================
+
+Firing the ring's one-shot from the second cell's output left the restoring
+stages inside the re-arm overhead E. The one-shot now fires on the cells' trip
+flags, a small inverter from each cell's SENSE node (FIRE), and the first cell
+is re-armed by an 8 um NMOS on its ramp with its MID restored by a PMOS on the
+same pulse. E fell to 0.168 ns at tt but spreads from 0.077 ns (ff_hot) to
+0.311 ns (ss_cold), about twice the aim of 0.12 ns, because the one-shot and
+the re-arm are gate delays that scale with the corner (ring bench at trim 32,
+five corners, schematic, at 7dedd2d).
+
+23. MID restore in the ring's first cell
+========================================
+
+In the drawn four-cell leaf the ring path runs 2.4 to 3.1% faster than the
+chain path from the same input edge at tt, ff_cold and ff_hot (path_ratio
+0.976, 0.971 and 0.969 against 0.98 to 1.02). With PULSE held low the two
+paths agree to 0.9998 at every corner, so the layout and the loads match.
+When PULSE falls, the MID restore PMOS of the ring's first cell turns off and
+puts its channel and overlap charge onto MID, which that cell's next ramp
+then shares. The chain's cells have REARM tied low and get no such charge
+(starved_quad bench, five corners, extracted, at 6665f7d). The cause is in the
+cell, which was frozen for the drawing, and the row stands in
+``signoff/pending``.
+
+24. Device probes in an extracted block
+=======================================
+
+Once the code DAC was simulated from its extracted layout the headroom
+testbench stopped, because its devices are renumbered and
+``@n.xdut.xcode.xub`` no longer exists. Each code DAC weight is now judged on
+a one-finger copy of its unit whose gate sits on VNM and whose drain is held
+at the weight's tail voltage (headroom bench, ss_cold, at 7dedd2d).

@@ -120,3 +120,178 @@ are those of ``signoff/rangegate.toml``.
      - The datasheet states a minimum trigger low time of 4.0 ns and high time
        of 2.0 ns.
      - every trigger of the top bench's sweep is low for exactly 4.0 ns
+
+2. Findings of the first build and of the second plan
+=====================================================
+
+The first build's schematic runs gave R10 to R16 (architecture, Section 9).
+A review of the revised architecture by one reviewer, with the specification
+and the plan only, gave R17 to R20. The plan of the second build (the second
+build's plan document) was reviewed the same way, by hand calculation, and
+gave R21 to R28, which changed that plan before it was built. The table below
+gives each finding with the fix taken in the circuit and the run that covers
+it. Where a fix is not complete, the row says so and the figure stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the circuit
+     - Covered by
+   * - R10
+     - At trim 32 the ramp stepped to 0.245 V (tt), 0.125 V (ss_cold) and
+       0.351 V (ff_hot) within 50 ps of IN_B falling, against a trip near
+       0.6 V, because the MID precharge was still on as the switch opened.
+     - blocks trim_range rows, delay_code0, delay_code31
+     - The MID precharge is removed from the cell. The starving device lifts
+       MID to VDD while the switch is off, so nothing drives MID as the
+       switch opens. The step at code 0 is now 0.03 to 0.17 V over the
+       corners (design note 18).
+     - cell bench (``cell``) at five corners
+   * - R11
+     - Near the trip the ramp node was about 200 fF effective against 55 fF
+       of MIM, with MID, the switch channel and the sensing inverter's
+       Miller capacitance moving with the corner.
+     - blocks trim_range rows
+     - The sensing inverter shrank to 3 um / 5.4 um (about 15 fF on the
+       ramp). The MIM is 67 fF for a higher starving current.
+     - cell bench, slope at the trip
+   * - R12
+     - The restoring stages took 0.233 ns at ss_cold against 0.125 ns at tt.
+     - blocks delay_code31
+     - The sensing inverter is PMOS-heavy and its trip follows VDD. The
+       restoring time at ss_cold is 0.219 ns against 0.137 ns at tt (1.6
+       times), still above the aim of 1.5.
+     - cell bench; delay_code31 at five corners
+   * - R13
+     - A linear 6-bit trim with steps under 1% spans at most about 1.65,
+       against the 1.8 to 1.95 that the first build needed, partly through a
+       13% mirror loss at ss_cold.
+     - blocks trim_range rows, count_resolution
+     - A ratio trim law, I = 2.8 IREF (188 + t) / (252 - t), with the top
+       three bits thermometer-coded and cascoded mirrors whose drains sit
+       at their diodes' voltages. Range 1.772 to 1.775, steps 0.905 to
+       0.929% of current at the five corners, and the master current moves
+       by -0.9 to +1.1% over the corners against -5.9 to +5.1% before.
+     - ``trim_dac`` bench, rows trim_current_step, trim_current_range and
+       trim_monotonic at five corners; the trim bench
+   * - R14
+     - E was 0.50 ns at ss_cold, 0.37 ns at tt and 0.33 ns at ff_hot.
+     - degrades delay_code0
+     - See R17.
+     - ring bench at five corners
+   * - R15
+     - ring_clk was constrained at 2.2 ns while the fastest reachable ring
+       was already near 2.2 ns.
+     - degrades the flow rows
+     - Not done. The flow still constrains 2.2 ns, and the fastest ring of
+       the second build (trim 63 at ff_hot) is estimated near 2.0 ns. The
+       item stands in ``signoff/pending``.
+     - flow rows
+   * - R16
+     - The drift, headroom and mismatch benches were decks written from
+       Python though none of them searches.
+     - cosmetic
+     - Drift and mismatch are plain decks with a post step. Headroom stays a
+       command bench, because it holds device copies at voltages taken from
+       the chain in the same run, and the code DAC, now extracted, is judged
+       on copies of its unit held at each weight's tail voltage.
+     - the benches themselves
+   * - R17
+     - With E of 0.33 to 0.50 ns the code-0 budget reached about 153 ps
+       against 150 ps.
+     - blocks delay_code0
+     - The one-shot fires on the cells' trip flags (FIRE) rather than on
+       their outputs, the first ring cell is re-armed by an 8 um NMOS on its
+       ramp, and RING_CLK is tapped through a minimum inverter pair. E is
+       0.168 ns at tt but spreads from 0.077 ns (ff_hot) to 0.311 ns
+       (ss_cold), 0.23 ns against the aim of 0.12 ns.
+     - ring bench at five corners; delay_code0
+   * - R18
+     - An interleaved block listed as a parent hides the leaf's layout, and a
+       listed wrapper used by one path moves the calibrated delay.
+     - blocks delay_code0
+     - starved_quad holds all four cells interleaved (chain 1, ring A,
+       chain 2, ring B) with the ports of both paths. It passes DRC and LVS
+       in its own configuration. It is not yet put back into the core.
+     - ``signoff/starved_quad.toml``, row path_ratio
+   * - R19
+     - A ramp timed from near 0 V needs about 1.5 times the current, and a
+       1:1 diode raises the supply near 220 uA.
+     - degrades delay_code0 and supply_current
+     - The switch stays on the ramp side, the diode is half the starving
+       device, 10 pF stay on VSTARVE, and the supply bench was run early.
+       The supply at trim 63 and code 31 is 253 uA before the VNM diode went
+       from 11 to 12 units (design note 21).
+     - supply_current; the kick bench
+   * - R20
+     - The re-arm and trip-point terms of the mismatch budget summed near
+       1.25%.
+     - degrades mismatch
+     - The sensing inverter keeps 1.1 um2 of gate for a trip sigma near
+       3.4 mV. The 30-sample run is repeated at ss_cold as a row of the
+       project's own.
+     - rows mismatch (tt) and mismatch_ss_cold
+   * - R21
+     - MID's share ends at the switch's threshold, so the step moves by 2.3
+       over the corners, and the plan's sizing put ss_cold above trim 63.
+     - blocks delay_code0
+     - The step stays under 0.2 V at code 0 but still moves with the
+       corner, and at code 31 the timed swing moves from 0.40 to 0.60 V. The
+       VNM diode of 12 units places typical near the middle of the range.
+     - cell bench; trim bench at five corners
+   * - R22
+     - At code 31, trim 63 and ss_cold a 20 um switch left the starving
+       device 30 mV above saturation.
+     - degrades delay_code31
+     - The switch is 28 um. The starving device keeps 9.6 mV above
+       saturation there and the switch drops 61 mV.
+     - rows headroom_starve, headroom_switch and headroom_dac at ss_cold
+   * - R23
+     - Each ramp start kicks VSTARVE by about 3 mV, so an isolated trigger
+       and the free-running ring see different currents.
+     - blocks delay_code0
+     - Measured before any compensation was added: the kick bench compares
+       an isolated trigger with a 20 MHz train at code 0 (design note 19).
+     - kick bench at tt and ss_cold; the top bench's trains
+   * - R24
+     - E scales with gate speed, so a target taken at tt leaves code 0 3%
+       short at ss_cold.
+     - degrades delay_code0
+     - The target count is 250, set half a trim step short of 3.0 ns plus
+       the mean of the slow and fast overheads (0.19 ns), so the search
+       rounds to the nearest trim.
+     - delay_code0 at five corners
+   * - R25
+     - With the diode at a quarter of the starving device the line settled
+       to 0.25 LSB after the MSB step at ff_hot.
+     - degrades delay_code0
+     - The diode is half the starving device. The window-averaged error
+       after the MSB step is 0.132 LSB at worst (fast transistors, 85 C,
+       1.08 V).
+     - settle bench, row trim_settle_lsb at five corners
+   * - R26
+     - The 31 to 32 trim step swaps 63 units and stays under 1% of delay at
+       3 sigma only with a unit sigma of 1%.
+     - degrades trim_step
+     - The top three bits are thermometer-coded, so no step swaps more than
+       15 fingers. Over 30 mismatch samples at tt the worst current step is
+       1.045% (about 0.94% of delay) and no step reverses.
+     - trim_dac bench, 30 samples at tt (outside CI)
+   * - R27
+     - The plan gave no mismatch budget, and the sensing trip could put the
+       ratio sigma at 1.2%, or 2.05% with the trim step added whole.
+     - degrades mismatch
+     - The trim step enters the mismatch figure as a share of one step drawn
+       from the sample's seed, and the sensing pair keeps 1.1 um2 of gate.
+     - rows mismatch and mismatch_ss_cold
+   * - R28
+     - The plan's step figures, ring period and fastest corner were off.
+     - cosmetic
+     - The law was re-chosen (188 and 252) so that no step exceeds 0.93% of
+       current, and the fastest ring is taken at ff_hot.
+     - trim_dac bench

@@ -93,8 +93,9 @@ is 1.80 and the step lies between 0.91% (middle) and 0.98% (trim 0) of
 current, or about 0.82 to 0.88% of delay with the fixed delay near 10% of the
 code-0 delay. The law is monotonic by construction, because each trim bit
 adds fingers to the output and removes the same number from the input.
-Typical lands near trim 32, the centre of a range of 0.75 to 1.34 times
-typical current.
+Typical lands near the middle of the range. As built, the law uses
+A_T = 188 and B_T = 252 with an input copy of 2.8 IREF (design note 20),
+because 160 and 280 give a first step of 0.986% of current.
 
 5. Calibration
 ==============
