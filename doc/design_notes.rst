@@ -197,19 +197,20 @@ at code 0 (cell bench, scratch copy, tt, ss_cold and ff_hot). In the cell as
 built, with 67 fF of MIM and a 28 um switch, the step is 0.03 V (ss_cold),
 0.10 V (tt) and 0.17 V (ff_hot) at code 0, and 0.13 to 0.34 V at code 31,
 because the share still ends at the switch's threshold (cell bench at trim
-32, schematic, at 8b4b725). The timed swing at code 31 therefore still moves
+25, schematic, at 8b4b725). The timed swing at code 31 therefore still moves
 from 0.40 V (ff_hot) to 0.60 V (ss_cold), and the ramp-time ratio of codes 0
 and 31 is 3.22 (ss_cold) to 3.87 (ff_hot) against 3.82.
 
 19. Bias line kick
 ==================
 
-The kick testbench compares an isolated trigger with one inside a 20 MHz
-train at code 0. At tt the two delays differ by 0.11% (3.043 and 3.046 ns),
-and the bias line moves by 0.11 mV, far under the 5% that the hand estimate
-of the plan's review gave, because the line is held by the diode at half the
-starving device and 10 pF. No compensating capacitor was added (kick bench,
-tt, schematic, during the cell rework).
+The kick testbench compares an isolated trigger with the seventh trigger of
+a 20 MHz train at code 0 and trim 25. The two delays differ by -0.113% at tt
+and -0.049% at ss_cold, and the bias line sits about 0.1 mV higher in the
+train, far under the 5% that the hand estimate of the plan's review gave,
+because the line is held by the diode at half the starving device and about
+10 pF. At the four crossings the difference is 0.02 to 0.14%. No
+compensating capacitor was added (kick bench, schematic, at 7a4f1dc).
 
 20. Bias path and ratio trim
 ============================
@@ -275,3 +276,38 @@ testbench stopped, because its devices are renumbered and
 ``@n.xdut.xcode.xub`` no longer exists. Each code DAC weight is now judged on
 a one-finger copy of its unit whose gate sits on VNM and whose drain is held
 at the weight's tail voltage (headroom bench, ss_cold, at 7dedd2d).
+
+25. Length of the starving device
+=================================
+
+At L = 1 um the channel charge that the starving device releases as MID
+leaves VDD grows with the overdrive, so it grows with the code and at the
+fast corners, and the ramp-time ratio of codes 0 and 31 ran from 3.42
+(ss_cold) to 4.18 (ff_hot). At L = 0.4 to 0.5 um channel-length modulation
+pulled the code-31 current down and the ratio at tt fell to 3.35 to 3.47.
+The starving device is 48 um by 0.7 um (33.6 um2), between the two (cell
+bench, scratch copy, tt, ss_cold and ff_hot).
+
+26. Sensing lag at code 31
+==========================
+
+Up to 0.55 V the ramps alone keep a ratio of 3.84 (tt) and 3.69 (ss_cold),
+but the sensing inverter adds about 40 to 50 ps of lag at code 31, which
+costs about 12% of the ratio, so the ratio is 3.27 at ss_cold and 3.57 at tt
+(cell bench at trim 25, schematic, at 7a4f1dc). Five sizings of the sensing
+and restoring stages, positive feedback onto SENSE and a 2 um by 2 um MIM
+from SHARP to RAMP were tried, and none helped. A plain chain of kit
+inverters is already 1.61 times slower at ss_cold than at tt, so static
+restoring stages cannot reach the aim of 1.5 as they stand. The restoring
+ratio is 1.66 at code 0 and 1.50 at code 31. Not fixed.
+
+27. Operating point at ss_cold
+==============================
+
+After the input buffer was resized and the chain's dummy loads were made
+copies of the one-shot's inputs, the operating point at ss_cold gave NaN in
+the direct Newton iteration, and gmin and source stepping failed. A nodeset
+on IREF, more iterations and more gmin steps did not help. Every deck now
+runs with ``noopiter srcsteps=200`` in the configuration's spice options,
+and the chain's dummies are plain inverter inputs (cell and ring benches,
+ss_cold).
