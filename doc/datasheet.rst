@@ -14,12 +14,15 @@ The range gate delays the falling edge of a trigger by 1.0 to 3.0 ns under a
 5-bit code, on the 1.2 V sg13_lv devices of IHP SG13G2. Two current-starved
 inverter cells set the delay. Their starving current is the sum of a fixed
 base of 11 units and five binary-weighted switched currents of 1, 2, 4, 8 and
-16 units, mirrored from one diode into a starving device of 30 um2 in each
-cell. A 6-bit trim DAC scales the master current behind every unit. At reset
-a successive-approximation search on the trim sets a replica ring oscillator,
-built from copies of the input buffer, both cells and the output buffer, to
-the period that corresponds to 3.0 ns at code 0. The ring is then stopped and
-the chain serves the user's code.
+16 units, steered into one PMOS diode that is mirrored into a starving device
+of 48 um by 0.7 um in each cell. The ramp of each cell starts without a
+precharge of the node between the starving device and its switch, and is
+timed on 67 fF of MIM. A 6-bit trim DAC scales the master current by the
+ratio (188 + t) / (252 - t), so every trim step is near 0.92% of current. At
+reset a successive-approximation search on the trim sets a replica ring
+oscillator, built from copies of the input buffer, both cells and the output
+buffer, to the period that corresponds to 3.0 ns at code 0. The ring is then
+stopped and the chain serves the user's code.
 
 2. Pins
 =======
@@ -151,7 +154,42 @@ ff_hot    0.025     0.205     3.727        15.64       1.376
 The specification's limit on the DNL is 0.5 LSB at every corner. No mismatch
 run has been made on the drawn DAC.
 
-6. Verification
+6. Starved cell layout
+======================
+
+The four starved cells, the chain's two and the ring's two, are drawn as one
+leaf, ``starved_quad``, by ``layout/starved_quad.py`` from the kit's PCells.
+One cell slice is drawn once and placed four times in the order chain 1,
+ring A, chain 2, ring B, so every cell has the same wiring. The four ramp
+capacitors and the four starving devices lie side by side in one
+orientation, and one metal1 VSTARVE line runs along the four starving gates.
+The leaf measures 65.2 um by 25.4 um and extracts to 136 devices, one for
+each gate finger, and four MIM capacitors.
+
+.. image:: plots/starved_quad_layout.png
+
+Its configuration, ``signoff/starved_quad.toml``, gives zero DRC errors and
+an LVS match. Its testbench drives both paths from one falling edge at a
+bench bias of 54 uA a cell and compares the ring path's delay with the
+chain's. The table below gives the extracted figures.
+
+========= ============ =========== ========== =====================
+Corner    chain (ns)   ring (ns)   ratio      ratio, PULSE held low
+========= ============ =========== ========== =====================
+tt        2.431        2.372       0.9757     0.99975
+ss_cold   2.972        2.924       0.9839     0.99975
+ss_hot    2.627        2.579       0.9815     0.99978
+ff_cold   2.348        2.279       0.9709     0.99979
+ff_hot    2.283        2.212       0.9689     0.99979
+========= ============ =========== ========== =====================
+
+The row holds the ratio within 0.98 to 1.02 and is missed at tt, ff_cold and
+ff_hot. With PULSE held low the paths agree within 0.03%, so the layout and
+the loads match, and the difference comes from the MID restore of the ring's
+first cell (design note 23). The leaf is not yet put back into the core, so
+the delay rows simulate the schematic cells.
+
+7. Verification
 ===============
 
 Every row of the specification has a testbench in ``signoff/rangegate.toml``

@@ -93,7 +93,7 @@ signed off; `SIGNOFF OPEN` means that every failure stands in
 |---|---|
 | `make run` | the main job: builds the logic, runs the whole circuit at typical (reset, calibration with the logic acting, then the code sweep) and prints the delay against code |
 | `make test` | the tests: pytest on the measurement code, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make layout` | builds the code DAC's GDS in `build/layout/`, which `make run` and `make test` also do |
+| `make layout` | builds the GDS of the code DAC and of the four starved cells in `build/layout/`, which `make run` and `make test` also do |
 
 Both install the Python packages of `requirements.txt` first. `.ci/run`
 calls `make test`.
@@ -103,7 +103,7 @@ calls `make test`.
 | folder | content |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, the analog core and the top |
-| `layout/` | the code DAC's layout script (KLayout, the kit's PCells) and its picture's script |
+| `layout/` | the layout scripts of the code DAC and the four starved cells (KLayout, the kit's PCells) and their pictures' scripts |
 | `rtl/`, `tb/` | the calibration logic, its d_cosim wrapper and its RTL testbenches |
 | `benches/` | ngspice testbenches |
 | `rangegate/` | measurement code that the benches call (Python) |
