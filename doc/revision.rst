@@ -158,3 +158,25 @@ changed it as follows before any of it was built.
    chain-to-ring ratio sigma stays near 0.9% with the trim step entering as
    a quantization share (0.85% / sqrt 12).
 8. ring_clk is constrained from the fastest ring at trim 63, which is ff_hot.
+
+8. Changes made while building
+==============================
+
+The cell and the ring took three changes that the reviewed plan did not hold.
+They were built before any review and are reviewed afterwards.
+
+1. Each cell has a trip flag, FIRE, a minimum inverter (1 um NMOS, 2 um PMOS)
+   from its sensing node. The ring's one-shot is two NAND gates, PULSE =
+   (FIRE of the second cell and FIRE of the first cell) or not RING_EN, so
+   the pulse starts when the second cell trips and ends when the first
+   cell's ramp has been emptied. The chain's cells carry copies of the
+   one-shot's input gates on their flags, so both paths see the same loads.
+2. The ring's first cell is re-armed by PULSE through an 8 um NMOS on its
+   ramp and a PMOS (8 um) that restores its MID to VDD, driven by a small
+   inverter from REARM. In the chain and in the ring's second cell REARM is
+   tied low, so both devices stay off there. The restore turns off as PULSE
+   falls, just as the switch of that cell opens.
+3. The VNM diode holds 12 code DAC units rather than 11, so each unit carries
+   a twelfth of the master current and typical lands near the middle of the
+   trim range. The starving device is 48 um by 0.7 um, the switch 28 um, the
+   ramp MIM 67 fF, and the sensing inverter 3 um NMOS and 5.4 um PMOS.
