@@ -295,3 +295,43 @@ it. Where a fix is not complete, the row says so and the figure stands in
      - The law was re-chosen (188 and 252) so that no step exceeds 0.93% of
        current, and the fastest ring is taken at ff_hot.
      - trim_dac bench
+
+3. Review of the changes made while building
+============================================
+
+Three changes to the cell, the ring and the bias were built without review
+(the second build's plan, Section 8). They were reviewed afterwards in the
+same way, by one reviewer with the specification and the plan only, working
+by hand. Neither finding has been fixed in this build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix proposed
+     - Covered by
+   * - R29
+     - The MID restore of the ring's first cell turns off as that cell's
+       switch opens and puts 3.4 fC (ss_cold) to 4.5 fC (ff_hot) onto its
+       ramp, 3.0 to 4.0% of the code-0 delay, which the chain never sees.
+       Each picosecond in which the restore and the switch conduct together
+       adds 1 to 3 fC more, so an edge skew of about 1 ps sigma adds 1.5% to
+       the mismatch sigma.
+     - blocks delay_code0 and mismatch where the edges overlap, degrades
+       delay_code0 otherwise
+     - Give all four cells the same restore, driven from the complement of
+       IN, and delay the switch's gate so that the restore is off before the
+       switch opens. The ring's first cell then takes PULSE on its input.
+     - row path_ratio of ``signoff/starved_quad.toml`` (0.969 to 0.984
+       today, design note 23); a fixed-seed run of the same bench
+   * - R30
+     - With the 12-unit VNM diode typical lands near trim 32 rather than 27,
+       and with the larger MID step of the 67 fF ramp ss_cold may need the
+       whole range up to trim 63, with about 0.1% to spare.
+     - degrades delay_code0 at ss_cold
+     - Raise the master current by about 4% so that typical calibrates near
+       trim 27, from the new cell's slow and fast ring periods.
+     - the top bench's calibrated trim at five corners
