@@ -239,8 +239,11 @@ near trim 48 and ff_hot below trim 0, so trim_range_slow would miss at ff_hot
 (ring bench at trim 32, five corners, schematic, at 7dedd2d). The supply at
 trim 63 and code 31 was 253 uA against 250 uA (supply bench, tt, same
 commit). The VNM diode is now 12 units, so each code DAC unit carries a
-twelfth of the master current, typical lands near the middle of the range
-and the supply falls with the starving current.
+twelfth of the master current and the supply falls with the starving
+current, to 241.7 uA (supply bench, tt, schematic, at 6535c9c). The trim
+bench of the CI run at f9c98cf places the target period (3.19 ns) near trim
+19 at tt and near trim 62 at ss_cold, so typical still lies low in the range
+(see R30).
 
 22. Ring overhead with trip flags
 =================================

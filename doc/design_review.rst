@@ -225,8 +225,9 @@ it. Where a fix is not complete, the row says so and the figure stands in
      - degrades delay_code0 and supply_current
      - The switch stays on the ramp side, the diode is half the starving
        device, 10 pF stay on VSTARVE, and the supply bench was run early.
-       The supply at trim 63 and code 31 is 253 uA before the VNM diode went
-       from 11 to 12 units (design note 21).
+       The supply at trim 63 and code 31 was 253 uA with a VNM diode of 11
+       units and is 241.7 uA with 12 (design note 21), under the limit of
+       250 uA but over the aim of 200 uA.
      - supply_current; the kick bench
    * - R20
      - The re-arm and trip-point terms of the mismatch budget summed near
