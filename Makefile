@@ -90,10 +90,24 @@ test: pytest signoff pending
 pytest: setup rtl
 	$(PYTHON) -m pytest -q tests
 
+# The drawn leaves' configurations run beside the whole circuit's, whose
+# top testbench takes most of the run, and their logs follow it.
+LEAF_CONFIGS := $(filter-out signoff/rangegate.toml,$(CONFIGS))
+
 signoff: setup rtl layout
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p $(BUILD)/logs; status=0; \
+	for config in $(LEAF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > $(BUILD)/logs/$$name.log 2>&1; echo $$? > $(BUILD)/logs/$$name.status ) & \
+	done; \
+	echo "== signoff run signoff/rangegate.toml"; \
+	$(SIGNOFF) run signoff/rangegate.toml || status=1; \
+	wait; \
+	for config in $(LEAF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  cat $(BUILD)/logs/$$name.log; \
+	  test "$$(cat $(BUILD)/logs/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; exit $$status
 
 pending:

@@ -26,6 +26,19 @@ TRIG (50 ohm) -> in_buffer -> delay_chain (2 starved cells) -> out_buffer -> OUT
 
 ## Results
 
+The second build (reworked cell, ratio trim, drawn code DAC and drawn starved
+cells) has not yet finished a whole sign-off run. In `bash .ci/run` on a clean
+clone at commit f9c98cf the whole-circuit testbench (top) ran past its budget
+of 90 minutes at every corner and was stopped, so its rows were not measured.
+The extracted code DAC, a trim DAC of about 90 devices and the new cell made it
+about three times slower than in the first build. Its budget is now 115
+minutes, which puts the CI run near 110 minutes on 8 cores, far over the aim of
+30 minutes. The trim testbench of the same run gave, on the schematic cells,
+trim steps of at most 0.84% of delay, code-0 delays of 3.24 to 4.39 ns at trim
+0 and 2.00 to 2.85 ns at trim 63, and a count resolution of at least 1.17 at
+every corner. Rows not met stand in `signoff/pending`. The table below is still
+the first build's.
+
 All figures are schematic simulations in ngspice (no block was drawn at that commit) from
 `bash .ci/run` on a clean clone at commit 8ac3b30, which ended in
 `SIGNOFF OPEN`. The worst corner of each row is given. The rows below were
