@@ -196,13 +196,14 @@ Every row of the specification has a testbench in ``signoff/rangegate.toml``
 and is run at the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) by
 ``signoff run``. The rows that are not met, and the parts not built yet,
 stand in ``signoff/pending`` with their best figure. The figures of section 4
-come from a run made before any block was drawn, so every one of them is on
-the schematic with estimated wire loads between blocks. Since then the code
-DAC is drawn, and every deck of ``signoff/rangegate.toml`` simulates its
-extracted netlist; of those decks only the ring bench has been run, at tt,
-where it gave the same ring period as the schematic. The whole circuit runs with the calibration logic acting through
-d_cosim in Icarus, behind the kit's standard-cell buffers at transistor
-level.
+come from the first build's run, before any block was drawn, so every one of
+them is on the schematic with estimated wire loads between blocks. Since then
+the code DAC is drawn, and every deck of ``signoff/rangegate.toml`` simulates
+its extracted netlist. The second build's whole sign-off run (``bash .ci/run``
+at f9c98cf) stopped its top testbench at the 90-minute budget at every
+corner, so the calibrated delay rows have not been measured on it. The whole
+circuit runs with the calibration logic acting through d_cosim in Icarus,
+behind the kit's standard-cell buffers at transistor level.
 
-The following were not run: the crossings outside the five corners, the
-whole circuit with the extracted code DAC, and the real-number model.
+The crossings outside the five corners are in the crossings document. The
+real-number model is not built.

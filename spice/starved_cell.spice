@@ -24,8 +24,10 @@ XMPD RAMP  IN      VSS VSS sg13_lv_nmos w=8u   l=0.13u ng=2 as=2.72p ad=1.36p ps
 * The re-arm NMOS empties the ramp as soon as the pulse starts, before the
 * input buffer copy has turned the switch off, so MID is restored during
 * the pulse. In the ring MID would otherwise restart below VDD, and a
-* lower MID shares less charge onto the next ramp. The restore ends
-* before the switch opens. Both stay off where REARM is tied low.
+* lower MID shares less charge onto the next ramp. The restore turns
+* off as the switch opens and leaves its charge on MID, which makes the
+* ring 2 to 3% faster than the chain (design note 23). Both stay off
+* where REARM is tied low.
 XMRN REARMB REARM  VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 XMRP REARMB REARM  VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 XMRM MID   REARMB  VDD VDD sg13_lv_pmos w=8u   l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8u
