@@ -23,18 +23,23 @@ XBIAS vdd vstarve starve_diode
 IBIAS vstarve 0 {ibias}
 
 * ---------------------------------------------------------------- trigger and re-arm through 50 ohm
-* One falling edge drives both input buffer copies. In the ring the
-* buffer's input is the re-arm pulse, so PULSE falls with it, from a
-* source of its own so that it can also be held low.
-VTRIG  trig_source  0 PWL(0 {vdd} 1n {vdd} 1.05n 0)
-RTRIG  trig_source  trig 50
-VPULSE pulse_source 0 PWL(0 {rearm*vdd} 1n {rearm*vdd} 1.05n 0)
-RPULSE pulse_source pulse 50
+* One falling edge drives both input buffer copies. Each first cell is
+* re-armed by its own buffer's input, the trigger in the chain and the
+* re-arm pulse in the ring, so REARM1 and PULSE fall with the trigger.
+* Both come from sources of their own, alike, so that they can also be
+* held low.
+VTRIG   trig_source   0 PWL(0 {vdd} 1n {vdd} 1.05n 0)
+RTRIG   trig_source   trig 50
+VREARM1 rearm1_source 0 PWL(0 {rearm*vdd} 1n {rearm*vdd} 1.05n 0)
+RREARM1 rearm1_source rearm1 50
+VPULSE  pulse_source  0 PWL(0 {rearm*vdd} 1n {rearm*vdd} 1.05n 0)
+RPULSE  pulse_source  pulse 50
 XINC vdd 0 trig in_b  in_buffer
 XINR vdd 0 trig rin_b in_buffer
 
 * ---------------------------------------------------------------- quad
-XDUT vdd 0 vstarve in_b mid_dly dly rin_b a_out b_out pulse a_fire b_fire fire1 fire2 starved_quad
+XDUT vdd 0 vstarve in_b mid_dly dly rin_b a_out b_out pulse a_fire b_fire fire1 fire2 rearm1
++    starved_quad
 
 * ---------------------------------------------------------------- chain loads
 * As in the delay chain: a copy of a one-shot input on each trip flag,
@@ -62,8 +67,8 @@ XOUTR vdd 0 b_out x out_buffer
 XCX   x 0 cap_cmim w=6.26u l=6.26u
 
 * Both delays are taken at half the supply on the falling edges. The
-* second run holds PULSE low, so that the ring's first cell restores no
-* MID and only the layout and the loads set the ratio.
+* second run holds REARM1 and PULSE low, so that neither first cell
+* restores MID and only the layout and the loads set the ratio.
 .control
 save v(trig) v(in_b) v(dly) v(rin_b) v(b_out)
 tran 1n 8n 0 10p

@@ -37,11 +37,11 @@ CAP_W, CAP_L = 6.7, 6.7
 # Chain and ring alternate, so both paths span the same distance and
 # every link runs over two slices.
 CELLS = [
-    #  instance  input      output     re-arm   trip flag
-    ("XCELL1", "IN_B",    "MID_DLY", "VSS",   "FIRE1"),
-    ("XCELA",  "RIN_B",   "A_OUT",   "PULSE", "A_FIRE"),
-    ("XCELL2", "MID_DLY", "DLY",     "VSS",   "FIRE2"),
-    ("XCELB",  "A_OUT",   "B_OUT",   "VSS",   "B_FIRE"),
+    #  instance  input      output     re-arm    trip flag
+    ("XCELL1", "IN_B",    "MID_DLY", "REARM1", "FIRE1"),
+    ("XCELA",  "RIN_B",   "A_OUT",   "PULSE",  "A_FIRE"),
+    ("XCELL2", "MID_DLY", "DLY",     "VSS",    "FIRE2"),
+    ("XCELB",  "A_OUT",   "B_OUT",   "VSS",    "B_FIRE"),
 ]
 
 # Columns of the pair row from left to right: (PMOS, NMOS, net between
@@ -389,7 +389,7 @@ label("metal1", "VDD", 0.4, vdd_mid)
 box("metal1", 0, vstarve_y - 0.13, width, vstarve_y + 0.13, top)
 label("metal1", "VSTARVE", 0.4, vstarve_y)
 
-# re-arm inputs tied low, links and ports
+# re-arm inputs tied low or brought out, links and ports
 inputs = [cell[1] for cell in CELLS]
 linked = [cell[2] for cell in CELLS if cell[2] in inputs]
 tracks = dict(zip(linked, (TRACK_HIGH, TRACK_LOW)))
