@@ -314,3 +314,49 @@ on IREF, more iterations and more gmin steps did not help. Every deck now
 runs with ``noopiter srcsteps=200`` in the configuration's spice options,
 and the chain's dummies are plain inverter inputs (cell and ring benches,
 ss_cold).
+
+28. Re-arm of the chain's first cell
+====================================
+
+The chain's first cell now gets the same MID restore charge as the ring's
+first cell (design note 23). Its REARM input is brought out of the drawn leaf
+as the last port, REARM1, which the core ties to the trigger at the chain's
+input buffer. The trigger is high while idle and falls to start the chain, as
+PULSE does in the ring. The REARM1 pin is drawn on the metal3 stub and edge
+label that PULSE uses in the ring slice, so both first cells see the same
+wire. The extracted REARM1 net carries 1.7 fF and PULSE 1.9 fF. The other two
+cells keep REARM tied low. The chain path is now about 2.4% faster at tt,
+and the ring path is unchanged.
+
+In the testbench REARM1 and PULSE come from sources of their own, through
+50 ohm and with the trigger's edge, so that the second run can hold both low.
+The table below gives the extracted figures at the five corners (signoff run
+of the starved_quad configuration at c21bcc1). DRC gives zero errors and LVS
+matches.
+
+========= ============ =========== ========== ======================
+Corner    chain (ns)   ring (ns)   ratio      ratio, re-arm held low
+========= ============ =========== ========== ======================
+tt        2.3718       2.3712      0.99977    0.99976
+ss_cold   2.9240       2.9233      0.99977    0.99976
+ss_hot    2.5783       2.5778      0.99979    0.99978
+ff_cold   2.2789       2.2784      0.99978    0.99979
+ff_hot    2.2099       2.2094      0.99979    0.99980
+========= ============ =========== ========== ======================
+
+The same testbench was run once at the four crossings, which are listed in
+the next table (signoff sim, extracted, at c21bcc1).
+
+================================ ============ ========== ======================
+Crossing                         chain (ns)   ratio      ratio, re-arm held low
+================================ ============ ========== ======================
+ss, wcs, 1.32 V, -20 C           2.7668       0.99974    0.99972
+ff, bcs, 1.08 V, 85 C            1.9925       0.99982    0.99981
+ss, bcs, 1.08 V, -20 C           2.6170       0.99973    0.99972
+ff, wcs, 1.32 V, 85 C            2.5250       0.99981    0.99982
+================================ ============ ========== ======================
+
+Inner nets of the extracted leaf can be probed by their schematic names, for
+example ``v(xdut.xcell1.ramp)`` and ``v(xdut.xcell1.sense)``. At tt both first
+cells start their ramps from a MID of 0.569 V and their SENSE nodes fall at
+the same instant to within 0.1 ps (scratch testbench, tt, at c21bcc1).
