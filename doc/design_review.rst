@@ -188,9 +188,10 @@ it. Where a fix is not complete, the row says so and the figure stands in
      - ring_clk was constrained at 2.2 ns while the fastest reachable ring
        was already near 2.2 ns.
      - degrades the flow rows
-     - Not done. The flow still constrains 2.2 ns, and the fastest ring of
-       the second build (trim 63 at ff_hot) is estimated near 2.0 ns. The
-       item stands in ``signoff/pending``.
+     - ring_clk is constrained at 1.8 ns, about 13% below the fastest ring
+       of the second build (trim 63 at ff_hot, 2.07 ns on the schematic),
+       to cover extraction and mismatch. The routed trim search meets it at
+       both kit corners with the 5% derate.
      - flow rows
    * - R16
      - The drift, headroom and mismatch benches were decks written from

@@ -7,7 +7,9 @@ current_design rangegate_cal
 
 # ---------------------------------------------------------------- clocks
 create_clock -name clk_ref  -period 20.0 [get_ports clk_ref]
-create_clock -name ring_clk -period 2.2  [get_ports ring_clk]
+# ring_clk is set 13% below the fastest ring the search reaches (trim 63 at
+# ff_hot, 2.07 ns on the schematic) to cover extraction and mismatch.
+create_clock -name ring_clk -period 1.8  [get_ports ring_clk]
 
 # The window crosses into the ring domain through two flip-flops, and the
 # counts are read one reference cycle after the window closes.
