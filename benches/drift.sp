@@ -3,8 +3,6 @@ Range gate drift testbench
 * drift.sp
 * Code-0 delay before and after a 40 C step
 * ----------------------------------------------------------------
-.include $ROOT/spice/delay_chain.spice
-.include $ROOT/spice/replica_ring.spice
 .include $ROOT/spice/rangegate_core.spice
 
 .option method=gear reltol=1e-4

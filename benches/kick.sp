@@ -3,8 +3,6 @@ Range gate bias kick testbench
 * kick.sp
 * Code-0 delay of an isolated trigger and of a 20 MHz train
 * ----------------------------------------------------------------
-.include $ROOT/spice/delay_chain.spice
-.include $ROOT/spice/replica_ring.spice
 .include $ROOT/spice/rangegate_core.spice
 
 .option method=gear reltol=1e-4

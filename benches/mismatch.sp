@@ -3,8 +3,6 @@ Range gate mismatch testbench
 * mismatch.sp
 * Chain delay and ring period of one mismatch sample
 * ----------------------------------------------------------------
-.include $ROOT/spice/delay_chain.spice
-.include $ROOT/spice/replica_ring.spice
 .include $ROOT/spice/rangegate_core.spice
 
 .param ring=0

@@ -3,8 +3,6 @@ Range gate replica ring testbench
 * replica.sp
 * Ring start-up, period and re-arm overhead
 * ----------------------------------------------------------------
-.include $ROOT/spice/delay_chain.spice
-.include $ROOT/spice/replica_ring.spice
 .include $ROOT/spice/rangegate_core.spice
 
 .param trim5=1 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0

@@ -3,8 +3,6 @@ Range gate bias settling testbench
 * settle.sp
 * VSTARVE settling after the trim MSB decision
 * ----------------------------------------------------------------
-.include $ROOT/spice/delay_chain.spice
-.include $ROOT/spice/replica_ring.spice
 .include $ROOT/spice/rangegate_core.spice
 
 .param trim5=1 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0

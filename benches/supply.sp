@@ -3,8 +3,6 @@ Range gate supply current testbench
 * supply.sp
 * Supply current at code 31 with a 20 MHz trigger
 * ----------------------------------------------------------------
-.include $ROOT/spice/delay_chain.spice
-.include $ROOT/spice/replica_ring.spice
 .include $ROOT/spice/rangegate_core.spice
 
 .option method=gear reltol=1e-4

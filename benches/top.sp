@@ -3,8 +3,6 @@ Range gate whole-circuit testbench
 * top.sp
 * Reset, calibration and code sweep with logic acting
 * ----------------------------------------------------------------
-.include $ROOT/spice/delay_chain.spice
-.include $ROOT/spice/replica_ring.spice
 .include $ROOT/spice/rangegate_core.spice
 .include $ROOT/spice/rangegate_logic.spice
 .include $ROOT/spice/rangegate_top.spice
@@ -39,7 +37,7 @@ XLOAD out 0 cap_cmim w=6.3u l=6.3u
 
 .control
 save v(trig_source) v(out) v(cal_done) v(rst_n)
-tran 1n 14400n 0 50p
+tran 1n 10240n 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata top.dat v(trig_source) v(out) v(cal_done) v(rst_n)

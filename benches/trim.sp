@@ -3,8 +3,6 @@ Range gate trim sweep testbench
 * trim.sp
 * Code-0 delay and ring period at every trim code
 * ----------------------------------------------------------------
-.include $ROOT/spice/delay_chain.spice
-.include $ROOT/spice/replica_ring.spice
 .include $ROOT/spice/rangegate_core.spice
 
 .param trim5=0 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0 ring=0

@@ -62,3 +62,24 @@ Delays and restoring times are in ns, swings in V, headroom in mV, E and
 start-up in ns. The ring's E at ss_bcs (0.298 ns) lies with the slow corners,
 so the crossings add no case beyond the five corners' E spread, which stands
 in ``signoff/pending``.
+
+4. Drawn blocks
+===============
+
+The code DAC and the four starved cells were run at each crossing on their
+extracted layouts through their own testbenches. The code DAC's DNL at
+ff_hot_lv comes from the second build's DAC work, the other three from a
+signoff sim at 7334c47. The quad's figures come from a signoff sim at
+c21bcc1. Both blocks hold their rows at every crossing.
+
+============= ========== ========== ================ ============ ============ ==============
+Crossing      DAC DNL    DAC INL    DAC code 31 / 0  quad chain   quad ratio   ratio, re-arm
+                                                                               held low
+============= ========== ========== ================ ============ ============ ==============
+ss_cold_hv    0.088 LSB  0.116 LSB  3.790            2.7668 ns    0.99974      0.99972
+ff_hot_lv     0.030 LSB  not kept   not kept         1.9925 ns    0.99982      0.99981
+ss_bcs        0.096 LSB  0.159 LSB  3.776            2.6170 ns    0.99973      0.99972
+ff_wcs        0.046 LSB  0.109 LSB  3.783            2.5250 ns    0.99981      0.99982
+============= ========== ========== ================ ============ ============ ==============
+
+The DNL row holds within 0.5 LSB and the ratio row within 0.98 to 1.02.

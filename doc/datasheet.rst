@@ -171,23 +171,24 @@ each gate finger, and four MIM capacitors.
 Its configuration, ``signoff/starved_quad.toml``, gives zero DRC errors and
 an LVS match. Its testbench drives both paths from one falling edge at a
 bench bias of 54 uA a cell and compares the ring path's delay with the
-chain's. The table below gives the extracted figures.
+chain's. The chain's first cell is re-armed by the trigger (port REARM1), as
+the ring's first cell is by PULSE, so both get the same charge from their MID
+restore (design note 28). The table below gives the extracted figures
+(signoff run of the starved_quad configuration at c21bcc1).
 
-========= ============ =========== ========== =====================
-Corner    chain (ns)   ring (ns)   ratio      ratio, PULSE held low
-========= ============ =========== ========== =====================
-tt        2.431        2.372       0.9757     0.99975
-ss_cold   2.972        2.924       0.9839     0.99975
-ss_hot    2.627        2.579       0.9815     0.99978
-ff_cold   2.348        2.279       0.9709     0.99979
-ff_hot    2.283        2.212       0.9689     0.99979
-========= ============ =========== ========== =====================
+========= ============ =========== ========== ==========================
+Corner    chain (ns)   ring (ns)   ratio      ratio, re-arm held low
+========= ============ =========== ========== ==========================
+tt        2.3718       2.3712      0.99977    0.99976
+ss_cold   2.9240       2.9233      0.99977    0.99976
+ss_hot    2.5783       2.5778      0.99979    0.99978
+ff_cold   2.2789       2.2784      0.99978    0.99979
+ff_hot    2.2099       2.2094      0.99979    0.99980
+========= ============ =========== ========== ==========================
 
-The row holds the ratio within 0.98 to 1.02 and is missed at tt, ff_cold and
-ff_hot. With PULSE held low the paths agree within 0.03%, so the layout and
-the loads match, and the difference comes from the MID restore of the ring's
-first cell (design note 23). The leaf is not yet put back into the core, so
-the delay rows simulate the schematic cells.
+The row holds the ratio within 0.98 to 1.02 and is met at every corner. The
+leaf is instanced once in the core, so chain and ring simulate one extracted
+netlist in every deck of ``signoff/rangegate.toml``.
 
 7. Verification
 ===============

@@ -22,7 +22,7 @@ from .jitter import jitter_rms
 from .waves import WaveError, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
-PARENTS = ["delay_chain", "replica_ring", "rangegate_core"]
+PARENTS = ["rangegate_core"]
 
 # Code DAC weights by their tail nodes. The DAC is simulated from its
 # extracted layout, whose devices are renumbered, so each weight is judged
@@ -140,7 +140,7 @@ def chain_measure(prefix):
         "let vh = 0.5*v(vdd)[0]",
         "meas tran trig_fall when v(trig_source)=$&vh fall=1",
         "meas tran out_fall when v(out)=$&vh fall=1",
-        "meas tran mid_fall when v(xdut.xchain.mid_dly)=$&vh fall=1",
+        "meas tran mid_fall when v(xdut.mid_dly)=$&vh fall=1",
         "meas tran in_fall when v(xdut.in_b)=$&vh fall=1",
         "meas tran dly_fall when v(xdut.dly)=$&vh fall=1",
         f"let {prefix}_delay = out_fall - trig_fall",
@@ -197,8 +197,8 @@ def code_lines(code):
 def trip_measure():
     """Control lines that take the ramp voltage at which the first cell trips."""
     return [
-        "meas tran sense_fall when v(xdut.xchain.xcell1.sense)=$&vh fall=1",
-        "meas tran trip find v(xdut.xchain.xcell1.ramp) at=sense_fall",
+        "meas tran sense_fall when v(xdut.xquad.xcell1.sense)=$&vh fall=1",
+        "meas tran trip find v(xdut.xquad.xcell1.ramp) at=sense_fall",
         "echo \"trip_voltage = $&trip\"",
     ]
 

@@ -20,14 +20,14 @@ XMS  MID   VSTARVE VDD VDD sg13_lv_pmos w=48u  l=0.7u  ng=8 as=10.2p ad=8.16p ps
 XMSW RAMP  IN      MID VDD sg13_lv_pmos w=28u  l=0.13u ng=4 as=4.76p ad=7.14p ps=28u    pd=43.36u
 XMPD RAMP  IN      VSS VSS sg13_lv_nmos w=8u   l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8u
 
-* re-arm of the ring's first cell
+* re-arm of the first cell of chain and ring
 * The re-arm NMOS empties the ramp as soon as the pulse starts, before the
 * input buffer copy has turned the switch off, so MID is restored during
 * the pulse. In the ring MID would otherwise restart below VDD, and a
 * lower MID shares less charge onto the next ramp. The restore turns
-* off as the switch opens and leaves its charge on MID, which makes the
-* ring 2 to 3% faster than the chain (design note 23). Both stay off
-* where REARM is tied low.
+* off as the switch opens and leaves its charge on MID, so both first
+* cells are re-armed by the edge that starts them (design note 28). Both
+* devices stay off where REARM is tied low.
 XMRN REARMB REARM  VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 XMRP REARMB REARM  VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 XMRM MID   REARMB  VDD VDD sg13_lv_pmos w=8u   l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8u
