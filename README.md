@@ -89,7 +89,7 @@ machine with 2 cores the run takes about four times as long.
 The IP may be triggered from 75 ns after the rising edge of CAL_DONE, which
 comes 182 reference cycles after RST_N is released. A trigger must stay low for
 at least 4.0 ns and high for at least 2.0 ns, because a rising trigger re-arms
-the chain at once. After a code change, 250 ns must pass before the next
+the chain at once. After a code change, 150 ns must pass before the next
 trigger. The datasheet gives the pins and
 the calibration sequence.
 
