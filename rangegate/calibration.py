@@ -18,9 +18,9 @@ TRIM_CODES = 1 << TRIM_BITS
 # TARGET_COUNT. The search keeps a trim while its count is at most the
 # target, so it leaves the ring between the period whose count is one more
 # and one trim step above it. The target is set half a step short of 3.0 ns
-# plus the mean of the slow and fast corners' re-arm overheads (0.19 ns), so
-# that the search rounds to the nearest trim.
-TARGET_COUNT = 250
+# plus the mean of the slow and fast corners' overheads (0.31 ns, with both
+# first cells re-armed), so that the search rounds to the nearest trim.
+TARGET_COUNT = 242
 TARGET_PERIOD = 2 * WINDOW / (TARGET_COUNT + 1)
 
 # Largest trim step of the code-0 delay, as a share

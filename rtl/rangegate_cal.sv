@@ -6,7 +6,7 @@
 `timescale 1ps / 1ps
 
 module rangegate_cal #(
-    parameter int TARGET_COUNT = 250,
+    parameter int TARGET_COUNT = 242,
     parameter int COUNT_WIDTH  = 9
 ) (
     input  logic       clk_ref,

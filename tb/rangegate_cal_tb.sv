@@ -7,7 +7,7 @@
 
 module rangegate_cal_tb;
 
-    localparam int  TARGET       = 250;
+    localparam int  TARGET       = 242;
     localparam real REF_PERIOD   = 20.0;
     localparam real WINDOW_NS    = 20 * REF_PERIOD;
     localparam int  DONE_CYCLE   = 182;
