@@ -64,7 +64,8 @@ done              CAL_DONE set, the delay code follows CODE_IN
 ========= ======= ===========================================================
 
 CAL_DONE rises 182 reference cycles after reset release. The target count is
-250 edges in a 400 ns window.
+242 edges in a 400 ns window, which stops the search at ring periods of
+3.29 ns or more.
 
 3.2 Triggering
 --------------

@@ -360,3 +360,22 @@ Inner nets of the extracted leaf can be probed by their schematic names, for
 example ``v(xdut.xcell1.ramp)`` and ``v(xdut.xcell1.sense)``. At tt both first
 cells start their ramps from a MID of 0.569 V and their SENSE nodes fall at
 the same instant to within 0.1 ps (scratch testbench, tt, at c21bcc1).
+
+29. Target count with both first cells re-armed
+===============================================
+
+Once the chain's first cell got the MID restore charge (design note 28), the
+chain at a given trim ran about 2.4% faster while the ring stayed as it was,
+so the ring overhead E grew at every corner. With the drawn leaf in the core,
+the ring testbench at trim 32 gives E of 0.391 ns at ss_cold, 0.262 ns at tt
+and 0.217 ns at ff_hot (signoff sim, extracted code DAC and starved cells, at
+5efa7ca). The old target count of 250 leaves the ring at 3.19 ns or more, so
+code 0 would settle near 2.83 ns at ss_cold, under its lower limit of 2.85 ns.
+
+The target count is now 242, which stops the search at ring periods of
+3.29 ns or more and centres code 0 between the slow and fast corners' E. The
+expected code-0 delays are about 2.92 ns at ss_cold and 3.07 ns at ff_hot,
+before the rounding of the search, which adds up to one trim step. The
+logic testbench and the reset test pass with the new count (make logic), and
+the routed flow gives a setup slack of 0.175 ns, a hold slack of 0.132 ns and
+no violation (make logic-flow, both at 94849fe).
