@@ -52,10 +52,11 @@ XRING_LOAD ring_clk_buffered ring_clk vdd 0 sg13g2_buf_1
 * Trim 25 is the typical operating point at tt. Each code runs from its
 * own operating point. The step is the ramp 50 ps after IN_B falls, the
 * trip the ramp where SENSE falls through half VDD, and the swing the trip
-* less the step.
+* less the step. Nets inside the drawn starved cells are probed by their
+* extracted names (xcell1_ramp), so this deck needs the layout.
 .control
 save v(trig_source) v(out) v(xdut.in_b) v(xdut.mid_dly)
-+ v(xdut.xquad.xcell1.ramp) v(xdut.xquad.xcell1.sense)
++ v(xdut.xquad.xcell1_ramp) v(xdut.xquad.xcell1_sense)
 * code 0
 alterparam code4 = 0
 alterparam code3 = 0
@@ -67,14 +68,14 @@ tran 1n 12n 0 20p
 let half = 0.5*v(vdd)[0]
 meas tran trig_fall when v(trig_source)=$&half fall=1
 meas tran in_fall when v(xdut.in_b)=$&half fall=1
-meas tran sense_fall when v(xdut.xquad.xcell1.sense)=$&half fall=1
+meas tran sense_fall when v(xdut.xquad.xcell1_sense)=$&half fall=1
 meas tran cell_fall when v(xdut.mid_dly)=$&half fall=1
 meas tran out_fall when v(out)=$&half fall=1
 let start_at = in_fall + 50p
-meas tran step find v(xdut.xquad.xcell1.ramp) at=$&start_at
-meas tran trip find v(xdut.xquad.xcell1.ramp) at=sense_fall
+meas tran step find v(xdut.xquad.xcell1_ramp) at=$&start_at
+meas tran trip find v(xdut.xquad.xcell1_ramp) at=sense_fall
 let early = sense_fall - 100p
-meas tran ramp_early find v(xdut.xquad.xcell1.ramp) at=$&early
+meas tran ramp_early find v(xdut.xquad.xcell1_ramp) at=$&early
 let ramp_ns = (sense_fall - in_fall)*1e9
 let restore_ns = (cell_fall - sense_fall)*1e9
 let delay_ns = (out_fall - trig_fall)*1e9
@@ -100,14 +101,14 @@ tran 1n 12n 0 20p
 let half = 0.5*v(vdd)[0]
 meas tran trig_fall when v(trig_source)=$&half fall=1
 meas tran in_fall when v(xdut.in_b)=$&half fall=1
-meas tran sense_fall when v(xdut.xquad.xcell1.sense)=$&half fall=1
+meas tran sense_fall when v(xdut.xquad.xcell1_sense)=$&half fall=1
 meas tran cell_fall when v(xdut.mid_dly)=$&half fall=1
 meas tran out_fall when v(out)=$&half fall=1
 let start_at = in_fall + 50p
-meas tran step find v(xdut.xquad.xcell1.ramp) at=$&start_at
-meas tran trip find v(xdut.xquad.xcell1.ramp) at=sense_fall
+meas tran step find v(xdut.xquad.xcell1_ramp) at=$&start_at
+meas tran trip find v(xdut.xquad.xcell1_ramp) at=sense_fall
 let early = sense_fall - 100p
-meas tran ramp_early find v(xdut.xquad.xcell1.ramp) at=$&early
+meas tran ramp_early find v(xdut.xquad.xcell1_ramp) at=$&early
 let ramp_ns = (sense_fall - in_fall)*1e9
 let restore_ns = (cell_fall - sense_fall)*1e9
 let delay_ns = (out_fall - trig_fall)*1e9

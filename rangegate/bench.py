@@ -195,10 +195,14 @@ def code_lines(code):
 
 
 def trip_measure():
-    """Control lines that take the ramp voltage at which the first cell trips."""
+    """Control lines that take the ramp voltage at which the first cell trips.
+
+    The starved cells are simulated from their extracted layout, whose inner
+    nets carry flat names (xcell1_ramp).
+    """
     return [
-        "meas tran sense_fall when v(xdut.xquad.xcell1.sense)=$&vh fall=1",
-        "meas tran trip find v(xdut.xquad.xcell1.ramp) at=sense_fall",
+        "meas tran sense_fall when v(xdut.xquad.xcell1_sense)=$&vh fall=1",
+        "meas tran trip find v(xdut.xquad.xcell1_ramp) at=sense_fall",
         "echo \"trip_voltage = $&trip\"",
     ]
 
