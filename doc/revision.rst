@@ -180,3 +180,29 @@ They were built before any review and are reviewed afterwards.
    a twelfth of the master current and typical lands near the middle of the
    trim range. The starving device is 48 um by 0.7 um, the switch 28 um, the
    ramp MIM 67 fF, and the sensing inverter 3 um NMOS and 5.4 um PMOS.
+
+9. Re-arm of the chain and target count
+=======================================
+
+The drawn leaf showed the ring path 2.4 to 3.1% faster than the chain path at
+the same bias, because the MID restore of the ring's first cell leaves its
+turn-off charge on MID at every ramp start and the chain's first cell has no
+restore. The plan for the third build changes two things.
+
+1. The chain's first cell is re-armed by the trigger. Its REARM input leaves
+   the drawn leaf as a port, REARM1, which the core ties to TRIG, the input
+   of the chain's input buffer. In the ring PULSE drives both the input
+   buffer copy and REARM of the first cell, so both first cells see the same
+   sequence: the re-arm NMOS turns off and the MID restore turns off as the
+   driving edge falls, and the buffer opens the switch one buffer delay
+   later. TRIG comes from a 50 ohm source with 50 ps edges and gains the
+   gates of the REARM inverter (1 um NMOS, 1 um PMOS) and the 8 um re-arm
+   NMOS, about 15 fF. While TRIG is high the restore holds MID at VDD and
+   the re-arm NMOS holds the ramp empty alongside the reset device.
+2. The chain at a given trim is then about 2.4% faster, so the overhead E
+   of the ring over the chain grows to about 0.39 ns at ss_cold, 0.26 ns at
+   tt and 0.22 ns at ff_hot (trim 32). The calibration's target count drops
+   from 250 to 242 edges in the 400 ns window, so that the search stops at
+   ring periods of 3.29 ns or more and code 0 lands near 2.92 ns at ss_cold
+   and 3.07 ns at ff_hot, plus up to one trim step of rounding. The sequence
+   of the search is unchanged.
