@@ -11,9 +11,8 @@ Range gate whole-circuit testbench
 
 * The calibration runs the ring for 3.6 us, which dominates the cost of this
 * testbench. reltol = 1e-3 halves it and moves ring period and chain delay
-* alike, by about -0.45%. No step limit is set, so the quiet stretches of the
-* code sweep cost little. A 50 ps limit moved the ring period by under 0.1%
-* over the first 1.3 us at tt.
+* alike, by about -0.45%. The 50 ps step limit stays: without it the run at
+* ss_cold stopped on a time step too small in the trim DAC during the search.
 
 * ---------------------------------------------------------------- supply and reference
 VDD  vdd 0 {vdd}
@@ -39,7 +38,7 @@ XLOAD out 0 cap_cmim w=6.3u l=6.3u
 
 .control
 save v(trig_source) v(out) v(cal_done) v(rst_n)
-tran 1n 10240n
+tran 1n 10240n 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata top.dat v(trig_source) v(out) v(cal_done) v(rst_n)

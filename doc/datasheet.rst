@@ -74,7 +74,10 @@ The chain may be triggered from 75 ns after the rising edge of CAL_DONE. The
 whole-circuit testbench fires its first trigger 73 ns after it. A trigger
 must stay low for at least 4.0 ns and high for at least 2.0 ns. A rising
 trigger re-arms the chain at once, so a shorter low pulse can lose its output
-edge at code 0. A code change must be followed by 150 ns before the next
+edge at code 0. TRIG also drives the re-arm of the chain's first cell
+directly, ahead of the input buffer, so it must have clean edges. A level held
+near 0.45 V for about 100 ps drains part of the first ramp and adds delay
+without switching the buffer. A code change must be followed by 150 ns before the next
 trigger, as in the testbench's code sweep. The starving bias line's time
 constant is about 44 ns at code 0 (DAC development bench, tt, schematic).
 After 150 ns, about 3.4 time constants, what is left of a one-code step is

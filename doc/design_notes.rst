@@ -374,7 +374,7 @@ code 0 would settle near 2.83 ns at ss_cold, under its lower limit of 2.85 ns.
 
 The target count is now 242, which stops the search at ring periods of
 3.29 ns or more and centres code 0 between the slow and fast corners' E. The
-expected code-0 delays are about 2.92 ns at ss_cold and 3.07 ns at ff_hot,
+expected code-0 delays are about 2.90 ns at ss_cold and 3.07 ns at ff_hot,
 before the rounding of the search, which adds up to one trim step. The
 logic testbench and the reset test pass with the new count (make logic), and
 the routed flow gives a setup slack of 0.175 ns, a hold slack of 0.132 ns and

@@ -304,7 +304,9 @@ it. Where a fix is not complete, the row says so and the figure stands in
 Three changes to the cell, the ring and the bias were built without review
 (the second build's plan, Section 8). They were reviewed afterwards in the
 same way, by one reviewer with the specification and the plan only, working
-by hand. Neither finding has been fixed in this build.
+by hand. R29 was fixed afterwards by re-arming the chain's first cell from
+the trigger (the plan's Section 9, design note 28), which the next section
+reviews.
 
 .. list-table::
    :header-rows: 1
@@ -337,3 +339,85 @@ by hand. Neither finding has been fixed in this build.
      - Raise the master current by about 4% so that typical calibrates near
        trim 27, from the new cell's slow and fast ring periods.
      - the top bench's calibrated trim at five corners
+
+4. Review of the chain's re-arm and the target count
+====================================================
+
+The re-arm of the chain's first cell from the trigger and the target count of
+242 (the plan's Section 9) were built first and reviewed afterwards, by one
+reviewer with the specification and that section only, working by hand. The
+table gives each finding with the fix taken or the reason for none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R31
+     - The chain's first cell is re-armed by TRIG, a 50 ps edge from 50 ohm
+       at every corner, while the ring's is re-armed by PULSE from a NAND
+       whose edge slows to about 150 ps at ss_cold. Each femtocoulomb of
+       difference in the restore charge between the two first cells moves
+       code 0 by about 0.8%, so a slew-dependent share of the 3 to 4 fC
+       can leave 0.7 to 0.9% that calibration does not remove, with a sign
+       that may change between ss_cold and ff_hot.
+     - high
+     - Not fixed in this build. The drawn leaf driven from equal edges
+       gives a ratio of 0.9998 at five corners and four crossings, and the
+       difference that the real edges leave is part of E, which the ring
+       testbench and the calibrated code-0 row measure at every corner.
+       A copy of the one-shot's NAND in front of the chain would give both
+       first cells the same edge and is the fix to take if code 0 misses.
+     - ring testbench (E), top testbench row delay_code0 at five corners
+   * - R32
+     - With E of 0.39 ns at ss_cold and 0.22 ns at ff_hot, count 242 places
+       code 0 at 2.90 to 2.93 ns and 3.07 to 3.10 ns, 1.6 to 1.8% from the
+       limits, so a chain-to-ring sigma of 1% leaves 2 to 3% of parts
+       outside at each extreme corner.
+     - medium
+     - The E spread stands in ``signoff/pending`` against its aim of
+       0.12 ns. The target sits at the middle of the spread.
+     - mismatch row (tt and ss_cold), ring testbench
+   * - R33
+     - A 400 ns window holds floor(800 ns / T) edges or one more, by phase,
+       so the decision falls between 3.292 and 3.306 ns and code 0 at
+       ff_hot can reach 3.114 ns.
+     - medium
+     - The counters run freely through the window, so the phase is that of
+       the ring at the window's start. The RTL testbench checks the search
+       against the ideal count within one edge.
+     - logic testbench, top testbench row delay_code0
+   * - R34
+     - The smallest E may lie at fast transistors, 1.32 V and -20 C rather
+       than at ff_hot, where code 0 could reach 3.12 to 3.14 ns.
+     - medium
+     - That case is the ff_cold corner, which every row of the top
+       testbench runs.
+     - top testbench row delay_code0 at ff_cold
+   * - R35
+     - 3.29 ns less 0.39 ns gives 2.90 ns at ss_cold, not 2.92 ns, and E was
+       raised by a flat 2.4% while the measured gap was 2.4 to 3.1%.
+     - low
+     - The plan and design note 29 give 2.90 to 2.93 ns. E is taken from
+       the ring testbench with the re-arm in place, not from the gap.
+     - ring testbench at 5efa7ca
+   * - R36
+     - The trigger gains about 30 fF (the 8 um re-arm gate with its
+       overlap and the REARM inverter), not 15 fF. Behind 50 ohm that is
+       1.5 ps.
+     - low
+     - The plan's figure is corrected. No change to the circuit.
+     - none needed
+   * - R37
+     - A disturbance that holds TRIG near 0.45 V for 100 ps half turns on
+       the 8 um re-arm NMOS and drains about 10 fC from the ramp, adding
+       about 0.25 ns while the input buffer never switches.
+     - low
+     - Not fixed. The specification's trigger comes through 50 ohm with
+       clean 50 ps edges, and the datasheet asks for a clean trigger. The
+       NAND copy of R31 would also remove it.
+     - none, stated in the datasheet's triggering section

@@ -197,12 +197,12 @@ restore. The plan for the third build changes two things.
    driving edge falls, and the buffer opens the switch one buffer delay
    later. TRIG comes from a 50 ohm source with 50 ps edges and gains the
    gates of the REARM inverter (1 um NMOS, 1 um PMOS) and the 8 um re-arm
-   NMOS, about 15 fF. While TRIG is high the restore holds MID at VDD and
+   NMOS, about 30 fF with overlap. While TRIG is high the restore holds MID at VDD and
    the re-arm NMOS holds the ramp empty alongside the reset device.
 2. The chain at a given trim is then about 2.4% faster, so the overhead E
    of the ring over the chain grows to about 0.39 ns at ss_cold, 0.26 ns at
    tt and 0.22 ns at ff_hot (trim 32). The calibration's target count drops
    from 250 to 242 edges in the 400 ns window, so that the search stops at
-   ring periods of 3.29 ns or more and code 0 lands near 2.92 ns at ss_cold
+   ring periods of 3.29 ns or more and code 0 lands near 2.90 ns at ss_cold
    and 3.07 ns at ff_hot, plus up to one trim step of rounding. The sequence
    of the search is unchanged.
