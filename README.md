@@ -18,10 +18,10 @@ delay path, runs at the period that corresponds to 3.0 ns at code 0.
 ```
 IREF 10 uA -> bias_mirror -> trim_dac (6 b) -> code_dac (base + 31 units) -> VSTARVE
                                  ^ trim[5:0]                                   |
-CLK_REF 50 MHz -> rangegate_cal (SAR) <- RING_CLK <- replica_ring <------------+
-                     | dac_code[4:0], ring_en                                  |
+CLK_REF 50 MHz -> rangegate_cal (SAR) <- RING_CLK <- ring cells A, B <---------+
+                     | dac_code[4:0], ring_en          (starved_quad)          |
 CODE[4:0] -----------+                                                         v
-TRIG (50 ohm) -> in_buffer -> delay_chain (2 starved cells) -> out_buffer -> OUT (60 fF)
+TRIG (50 ohm) -> in_buffer -> chain cells 1, 2 (starved_quad) -> out_buffer -> OUT (60 fF)
 ```
 
 ## Results
