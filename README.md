@@ -26,24 +26,25 @@ TRIG (50 ohm) -> in_buffer -> chain cells 1, 2 (starved_quad) -> out_buffer -> O
 
 ## Results
 
-The second build (reworked cell, ratio trim, drawn code DAC and drawn starved
-cells) has not yet finished a whole sign-off run. In `bash .ci/run` on a clean
-clone at commit f9c98cf the whole-circuit testbench (top) ran past its budget
-of 90 minutes at every corner and was stopped, so its rows were not measured.
-The extracted code DAC, a trim DAC of about 90 devices and the new cell made it
-about three times slower than in the first build. Its budget is now 115
-minutes, which puts the CI run near 110 minutes on 8 cores, far over the aim of
-30 minutes. The trim testbench of the same run gave, on the schematic cells,
-trim steps of at most 0.84% of delay, code-0 delays of 3.24 to 4.39 ns at trim
-0 and 2.00 to 2.85 ns at trim 63, and a count resolution of at least 1.17 at
-every corner. Rows not met stand in `signoff/pending`. The table below is still
-the first build's.
+The third build has the four starved cells and the code DAC drawn, extracted
+and put back, so every deck of the sign-off simulates their extracted
+netlists, with the bias path, the trim DAC and the buffers on the schematic.
+Its whole sign-off run has not been recorded here yet. Single testbench runs
+(`signoff sim`, extracted starved cells and code DAC) give the figures below.
 
-All figures are schematic simulations in ngspice (no block was drawn at that commit) from
-`bash .ci/run` on a clean clone at commit 8ac3b30, which ended in
-`SIGNOFF OPEN`. The worst corner of each row is given. The rows below were
-written by `python3 -m rangegate.readme_table` from that run, and the
-datasheet's full results table by `make datasheet`.
+| Testbench | Corner | Figures |
+|---|---|---|
+| top | ss_cold | no edge errors, calibration in 181.36 cycles, code 0 at 2.935 ns, code 31 at 1.205 ns (missed), smallest fall 13.96 ps |
+| ring | ss_cold, tt, ff_hot | E of 0.391, 0.262 and 0.217 ns at trim 32, start-up at most 41 ns |
+| supply | tt | 242.9 uA |
+| jitter | tt | 4.22 ps (estimate from .noise) |
+| headroom | ss_cold | starving device 31.1 mV, switch drop 61.1 mV, DAC 90.2 mV |
+| starved_quad | five corners | path_ratio 0.99977 to 0.99979, DRC and LVS pass |
+| code_dac | five corners | DNL at most 0.049 LSB, DRC and LVS pass |
+
+The whole-circuit testbench took 76 minutes at ss_cold alone. The table below
+is still the first build's, from `bash .ci/run` on a clean clone at commit
+8ac3b30, with every block on the schematic.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
@@ -83,6 +84,13 @@ In the same run `make test` took 1727 s on 8 cores. The whole-circuit
 testbench (top) took 1422 to 1670 s at each corner, with the five corners in
 parallel, most of it in the 3.6 us of running ring during calibration. On a
 machine with 2 cores the run takes about four times as long.
+
+The CI of the second and third builds runs far over its aim of 30 minutes on
+8 cores. The landing at 7334c47 took 6019 s. The whole-circuit testbench
+(76 minutes at ss_cold alone in the third build), the trim testbench (about
+40 minutes a corner in the second build) and the 60 samples of the mismatch
+runs take most of it, because every ring period of the calibration and the
+trim sweep is simulated at transistor level with the drawn blocks extracted.
 
 ## Using the IP
 
