@@ -8,9 +8,9 @@ Range gate starved quad testbench
 .include $ROOT/spice/out_buffer.spice
 .include $ROOT/spice/ring_oneshot.spice
 
-* In the diode, 26.7 uA gives 54 uA in a starving device with MID at
-* 0.6 V at tt, by the operating point.
-.param ibias=26.7u
+* In the diode, 29.2 uA gives about 54 uA in a starving device with MID
+* at 0.6 V at tt, scaled with the diode's width from 26.7 uA at 24 um.
+.param ibias=29.2u
 .param rearm=1
 
 .option method=gear reltol=1e-4

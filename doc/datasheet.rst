@@ -205,12 +205,26 @@ and is run at the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) by
 stand in ``signoff/pending`` with their best figure. The figures of section 4
 come from the first build's run, before any block was drawn, so every one of
 them is on the schematic with estimated wire loads between blocks. Since then
-the code DAC is drawn, and every deck of ``signoff/rangegate.toml`` simulates
-its extracted netlist. The second build's whole sign-off run (``bash .ci/run``
-at f9c98cf) stopped its top testbench at the 90-minute budget at every
-corner, so the calibrated delay rows have not been measured on it. The whole
-circuit runs with the calibration logic acting through d_cosim in Icarus,
-behind the kit's standard-cell buffers at transistor level.
+the code DAC and the four starved cells are drawn, and every deck of
+``signoff/rangegate.toml`` simulates their extracted netlists.
+
+The table below gives the whole-circuit testbench of the CI run at 0d08236
+(clean clone, extracted starved cells and code DAC). That run did not finish
+at ff_cold, and it came before the VSTARVE diode was widened (design note 32),
+which moves every figure at the fast corners.
+
+========= ============ ============= ============= ==================
+Corner    cal cycles   code 0 (ns)   code 31 (ns)  smallest fall (ps)
+========= ============ ============= ============= ==================
+ss_cold   181.36       2.935         1.205         13.96
+ss_hot    181.36       2.921         1.194         15.15
+tt        181.36       3.051         1.066         16.45
+ff_hot    181.36       2.859         0.899         16.80
+========= ============ ============= ============= ==================
+
+No trigger lost its output edge at any of these corners. The whole circuit
+runs with the calibration logic acting through d_cosim in Icarus, behind the
+kit's standard-cell buffers at transistor level.
 
 The crossings outside the five corners are in the crossings document. The
 real-number model is not built.

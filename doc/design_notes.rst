@@ -379,3 +379,49 @@ before the rounding of the search, which adds up to one trim step. The
 logic testbench and the reset test pass with the new count (make logic), and
 the routed flow gives a setup slack of 0.175 ns, a hold slack of 0.132 ns and
 no violation (make logic-flow, both at 94849fe).
+
+In the CI run at 0d08236 (clean clone, extracted starved cells and code DAC)
+code 0 came out at 2.935 ns at ss_cold, 2.921 ns at ss_hot, 3.051 ns at tt
+and 2.859 ns at ff_hot. The ff_hot figure is low because the search ran out
+of trim there (design note 32). The run did not finish at ff_cold.
+
+30. Step limit in the whole-circuit testbench
+=============================================
+
+Without the 50 ps step limit the whole-circuit testbench stopped on a time
+step too small, at ss_cold at 0.79 us (node VPC of the trim DAC, during the
+search) and at ff_hot at 3.16 us (signoff sim at 94849fe with the limit
+removed). The limit stays. The cost was cut instead by a shorter code
+sweep. Each code now settles for 150 ns instead of 250 ns, which is about
+3.4 time constants of the starving bias line. The deck runs to 10.24 us
+instead of 14.4 us.
+
+31. Probes inside the drawn starved cells
+=========================================
+
+Once the four starved cells were simulated from their extracted layout, the
+cell and headroom testbenches stopped, because ``xdut.xquad.xcell1.ramp`` no
+longer existed. The extracted leaf carries flat net names, and signoff maps
+schematic names only for a block directly under the deck's device under
+test. The probes now use the extracted names (``xdut.xquad.xcell1_ramp``
+and ``xdut.xquad.xcell1_sense``). The cell, headroom and jitter testbenches
+ran at tt with them (signoff sim at 4c2cd12), and headroom at ss_cold as
+well.
+
+32. Trim range after the chain's re-arm
+=======================================
+
+With the chain re-armed (design note 28) and the cells extracted, the chain
+runs faster at every trim. The trim testbench of the CI run at 0d08236 gave
+code-0 delays at trim 0 of 2.862 ns at ff_hot and 2.943 ns at ff_cold,
+under the 3.0 ns of the trim_range_slow row, while trim 63 at ss_cold gave
+2.691 ns. The ring at trim 0 at ff_hot ran near 3.08 ns, under the target
+of 3.29 ns, so the search ended at trim 0 and code 0 landed at 2.859 ns.
+
+The fix lowers the cell current at every trim by widening the VSTARVE
+diode from 24 um to 26.2 um, so the starving device carries 1.83 times the
+diode current instead of 2. Scaling the ramp part of the delay from the
+same run gives about 3.09 ns at trim 0 at ff_hot and 2.88 ns at trim 63 at
+ss_cold, so the ring brackets the target at both ends. These are estimates
+from the scaling. The CI run after this change measures them. The quad
+testbench's bias rises to 29.2 uA to keep about 54 uA a cell.

@@ -29,20 +29,24 @@ TRIG (50 ohm) -> in_buffer -> chain cells 1, 2 (starved_quad) -> out_buffer -> O
 The third build has the four starved cells and the code DAC drawn, extracted
 and put back, so every deck of the sign-off simulates their extracted
 netlists, with the bias path, the trim DAC and the buffers on the schematic.
-Its whole sign-off run has not been recorded here yet. Single testbench runs
-(`signoff sim`, extracted starved cells and code DAC) give the figures below.
+Its whole sign-off run has not finished here yet. The table below gives the
+top testbench of the unfinished CI run at 0d08236 (clean clone) and single
+testbench runs (`signoff sim` at 4c2cd12), all with the extracted starved
+cells and code DAC. All of them came before the VSTARVE diode was widened (design note 32).
 
 | Testbench | Corner | Figures |
 |---|---|---|
-| top | ss_cold | no edge errors, calibration in 181.36 cycles, code 0 at 2.935 ns, code 31 at 1.205 ns (missed), smallest fall 13.96 ps |
-| ring | ss_cold, tt, ff_hot | E of 0.391, 0.262 and 0.217 ns at trim 32, start-up at most 41 ns |
+| top (CI, 0d08236) | ss_cold, ss_hot, tt, ff_hot | no edge errors, calibration in 181.36 cycles, code 0 at 2.935, 2.921, 3.051 and 2.859 ns, code 31 at 1.205, 1.194, 1.066 and 0.899 ns (missed at ss_cold, ss_hot and ff_hot), smallest fall at least 13.96 ps |
+| trim (CI, 0d08236) | four corners | trim 0 gives 2.862 ns at ff_hot and 2.943 ns at ff_cold (under 3.0 ns, mended by design note 32), trim 63 gives 2.691 ns at ss_cold, steps at most 0.86% |
+| ring (CI, 0d08236) | five corners | E of 0.206 (ff_cold) to 0.391 ns (ss_cold) at trim 32, start-up at most 41 ns |
 | supply | tt | 242.9 uA |
 | jitter | tt | 4.22 ps (estimate from .noise) |
 | headroom | ss_cold | starving device 31.1 mV, switch drop 61.1 mV, DAC 90.2 mV |
 | starved_quad | five corners | path_ratio 0.99977 to 0.99979, DRC and LVS pass |
 | code_dac | five corners | DNL at most 0.049 LSB, DRC and LVS pass |
 
-The whole-circuit testbench took 76 minutes at ss_cold alone. The table below
+The whole-circuit testbench took 76 minutes at ss_cold alone and over 100
+minutes a corner in the CI run, with eight cores loaded. The table below
 is still the first build's, from `bash .ci/run` on a clean clone at commit
 8ac3b30, with every block on the schematic.
 
@@ -87,7 +91,7 @@ machine with 2 cores the run takes about four times as long.
 
 The CI of the second and third builds runs far over its aim of 30 minutes on
 8 cores. The landing at 7334c47 took 6019 s. The whole-circuit testbench
-(76 minutes at ss_cold alone in the third build), the trim testbench (about
+(over 100 minutes a corner in the third build's CI run), the trim testbench (about
 40 minutes a corner in the second build) and the 60 samples of the mismatch
 runs take most of it, because every ring period of the calibration and the
 trim sweep is simulated at transistor level with the drawn blocks extracted.
