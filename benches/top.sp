@@ -38,7 +38,7 @@ XLOAD out 0 cap_cmim w=6.3u l=6.3u
 
 .control
 save v(trig_source) v(out) v(cal_done) v(rst_n)
-tran 1n 10240n 0 50p
+tran 1n 8640n 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata top.dat v(trig_source) v(out) v(cal_done) v(rst_n)

@@ -77,11 +77,13 @@ trigger re-arms the chain at once, so a shorter low pulse can lose its output
 edge at code 0. TRIG also drives the re-arm of the chain's first cell
 directly, ahead of the input buffer, so it must have clean edges. A level held
 near 0.45 V for about 100 ps drains part of the first ramp and adds delay
-without switching the buffer. A code change must be followed by 150 ns before the next
-trigger, as in the testbench's code sweep. The starving bias line's time
-constant is about 44 ns at code 0 (DAC development bench, tt, schematic).
-After 150 ns, about 3.4 time constants, what is left of a one-code step is
-under 0.3% of the current at code 0.
+without switching the buffer. The testbench's code sweep steps one code at a
+time and fires 100 ns after each change. The starving bias line's time
+constant is about 44 ns at code 0 (DAC development bench, tt, schematic), so
+after 100 ns, about 2.3 time constants, what is left of a one-code step is
+under 1% of the current at code 0. A jump from code 31 to code 0 settles to
+1% of the code-0 current after about 5.3 time constants, or 240 ns, which is
+an estimate from the time constant and was not simulated.
 
 4. Characteristics
 ==================

@@ -101,8 +101,8 @@ trim sweep is simulated at transistor level with the drawn blocks extracted.
 The IP may be triggered from 75 ns after the rising edge of CAL_DONE, which
 comes 182 reference cycles after RST_N is released. A trigger must stay low for
 at least 4.0 ns and high for at least 2.0 ns, because a rising trigger re-arms
-the chain at once. After a code change, 150 ns must pass before the next
-trigger. The datasheet gives the pins and
+the chain at once. A trigger may follow a one-code change by 100 ns, and a
+jump across the whole code range needs about 240 ns. The datasheet gives the pins and
 the calibration sequence.
 
 ## Commands
