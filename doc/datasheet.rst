@@ -210,19 +210,27 @@ them is on the schematic with estimated wire loads between blocks. Since then
 the code DAC and the four starved cells are drawn, and every deck of
 ``signoff/rangegate.toml`` simulates their extracted netlists.
 
-The table below gives the whole-circuit testbench of the CI run at 0d08236
-(clean clone, extracted starved cells and code DAC). That run did not finish
-at ff_cold, and it came before the VSTARVE diode was widened (design note 32),
-which moves every figure at the fast corners.
+The table below gives the whole-circuit testbench at the five corners, one
+``signoff sim`` run a corner at 96eb5b3, with the extracted starved cells and
+code DAC and the VSTARVE diode of design note 32. The calibrated trim is
+chosen by the logic in each run.
 
 ========= ============ ============= ============= ==================
 Corner    cal cycles   code 0 (ns)   code 31 (ns)  smallest fall (ps)
 ========= ============ ============= ============= ==================
-ss_cold   181.36       2.935         1.205         13.96
-ss_hot    181.36       2.921         1.194         15.15
-tt        181.36       3.051         1.066         16.45
-ff_hot    181.36       2.859         0.899         16.80
+ss_cold   181.36       2.930         1.203         14.59
+ss_hot    181.36       2.917         1.192         15.52
+tt        181.36       3.046         1.065         17.96
+ff_cold   181.36       3.080         0.978         17.99
+ff_hot    181.36       3.072         0.953         18.50
 ========= ============ ============= ============= ==================
+
+Code 0 meets its limits of 2.85 to 3.15 ns at every corner. Code 31 misses
+its upper limit of 1.10 ns at ss_cold and ss_hot (design notes 10 and 26).
+The testbench runs at reltol = 1e-3. At tt the replica ring testbench gave a
+chain delay 1.8% longer and a ring period 0.25% longer at that tolerance than
+at 1e-4, so the code-0 figures above may read up to about 1.5% high. This
+bias is listed in ``signoff/pending``.
 
 No trigger lost its output edge at any of these corners. The whole circuit
 runs with the calibration logic acting through d_cosim in Icarus, behind the

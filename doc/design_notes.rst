@@ -425,3 +425,35 @@ same run gives about 3.09 ns at trim 0 at ff_hot and 2.88 ns at trim 63 at
 ss_cold, so the ring brackets the target at both ends. These are estimates
 from the scaling. The CI run after this change measures them. The quad
 testbench's bias rises to 29.2 uA to keep about 54 uA a cell.
+
+The trim testbench of the CI run at c443a1b (which did not finish, design
+note 33) then gave 3.093 ns at trim 0 at ff_hot and 3.175 ns at ff_cold, and
+2.867 ns at trim 63 at ss_cold, so the range rows are met at both ends. In
+the whole-circuit testbench at 96eb5b3 (signoff sim, extracted cells) code 0
+came to 3.072 ns at ff_hot, below the trim-0 delay, so the search no longer
+ends at trim 0, and code 31 rose from 0.899 ns to 0.953 ns there.
+
+33. Time of the sign-off run
+============================
+
+The CI run at c443a1b did not finish within its 7200 s. The replica ring is
+what costs time. With the ring running, a simulated microsecond took about
+8 minutes at tt (whole-circuit testbench cut at 1.5 us) and about 7 minutes
+at ss_cold (cut at 1 us). With the reset held, so that the ring never runs,
+the whole deck took 16.7 minutes with the 50 ps step limit and 5.5 minutes
+without it (signoff sim at tt, c443a1b). At ss_cold 3 us with the reset held
+took 5.4 minutes at a 50 ps limit, 3.4 minutes at 100 ps and 1.2 minutes
+with none.
+
+The settling time inside the code sweep had the most slack, so each code
+now fires 100 ns after its change instead of 150 ns, and the deck runs to
+8.64 us. The five corners of the whole-circuit testbench then took 44 to 48
+minutes each, seven or eight runs at once (signoff sim at 96eb5b3).
+
+Other options were tried on the ring testbench cut at 150 ns at tt. KLU and
+Sparse took the same time, and trtol = 20 saved nothing. reltol = 1e-3 took
+53 s against 85 s, but lengthened the chain delay by 1.8% and the period by
+0.25%, which is the bias noted in the datasheet's verification section. A
+100 ps step limit passed the two points where the unlimited run had
+stopped (tt at 1.10 us, ss_cold at 0.79 us) but has not been run to the end
+at every corner, so the 50 ps limit stays.

@@ -29,24 +29,23 @@ TRIG (50 ohm) -> in_buffer -> chain cells 1, 2 (starved_quad) -> out_buffer -> O
 The third build has the four starved cells and the code DAC drawn, extracted
 and put back, so every deck of the sign-off simulates their extracted
 netlists, with the bias path, the trim DAC and the buffers on the schematic.
-Its whole sign-off run has not finished here yet. The table below gives the
-top testbench of the unfinished CI run at 0d08236 (clean clone) and single
-testbench runs (`signoff sim` at 4c2cd12), all with the extracted starved
-cells and code DAC. All of them came before the VSTARVE diode was widened (design note 32).
+The table below gives single testbench runs (`signoff sim` at 96eb5b3, one run
+a corner) and the trim testbench of the CI run at c443a1b, which did not
+finish within its time (design note 33).
 
 | Testbench | Corner | Figures |
 |---|---|---|
-| top (CI, 0d08236) | ss_cold, ss_hot, tt, ff_hot | no edge errors, calibration in 181.36 cycles, code 0 at 2.935, 2.921, 3.051 and 2.859 ns, code 31 at 1.205, 1.194, 1.066 and 0.899 ns (missed at ss_cold, ss_hot and ff_hot), smallest fall at least 13.96 ps |
-| trim (CI, 0d08236) | four corners | trim 0 gives 2.862 ns at ff_hot and 2.943 ns at ff_cold (under 3.0 ns, mended by design note 32), trim 63 gives 2.691 ns at ss_cold, steps at most 0.86% |
-| ring (CI, 0d08236) | five corners | E of 0.206 (ff_cold) to 0.391 ns (ss_cold) at trim 32, start-up at most 41 ns |
-| supply | tt | 242.9 uA |
-| jitter | tt | 4.22 ps (estimate from .noise) |
-| headroom | ss_cold | starving device 31.1 mV, switch drop 61.1 mV, DAC 90.2 mV |
+| top | five corners | no edge errors, calibration in 181.36 cycles, code 0 at 2.917 (ss_hot) to 3.080 ns (ff_cold), code 31 at 0.953 (ff_hot) to 1.203 ns (ss_cold, missed at ss_cold and ss_hot), smallest fall at least 14.59 ps |
+| trim (CI, c443a1b) | five corners | trim 0 gives at least 3.093 ns (ff_hot), trim 63 at most 2.867 ns (ss_cold), steps at most 0.89%, count resolution at least 1.26 |
+| ring | five corners | E of 0.215 (ff_cold) to 0.395 ns (ss_cold) at trim 32, start-up at most 39.9 ns |
+| supply | tt | 243.2 uA |
+| jitter | five corners | 3.49 to 4.54 ps (estimate from .noise), stretch limit of 4 ps missed at tt, ff_cold and ff_hot |
+| headroom | ss_cold | starving device 46.1 mV, switch drop 58.8 mV, DAC 90.2 mV |
 | starved_quad | five corners | path_ratio 0.99977 to 0.99979, DRC and LVS pass |
 | code_dac | five corners | DNL at most 0.049 LSB, DRC and LVS pass |
 
-The whole-circuit testbench took 76 minutes at ss_cold alone and over 100
-minutes a corner in the CI run, with eight cores loaded. The table below
+The whole-circuit testbench took 44 to 48 minutes a corner, with seven or
+eight runs at once. The table below
 is still the first build's, from `bash .ci/run` on a clean clone at commit
 8ac3b30, with every block on the schematic.
 
