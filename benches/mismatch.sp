@@ -44,12 +44,12 @@ XRING_LOAD ring_clk_buffered ring_clk vdd 0 sg13g2_buf_1
 set wr_singlescale
 set wr_vecnames
 save v(trig_source) v(out) v(ring_clk)
-tran 1n 30n
+tran 1n 30n 0 50p
 wrdata chain.dat v(trig_source) v(out)
 destroy all
 alterparam ring = 1
 reset
-tran 1n 110n
+tran 1n 110n 0 50p
 wrdata ring.dat v(ring_clk)
 .endc
 .end

@@ -86,7 +86,7 @@ foreach code 7 8 15 16 23 24 31 32 39 40 47 48 55 56 62 63
   alterparam trim1 = $&bit1
   alterparam trim0 = $&bit0
   reset
-  tran 1n 95n
+  tran 1n 95n 0 50p
   wrdata ring_$code v(ring_clk)
   destroy all
 end

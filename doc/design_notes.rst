@@ -457,3 +457,16 @@ Sparse took the same time, and trtol = 20 saved nothing. reltol = 1e-3 took
 100 ps step limit passed the two points where the unlimited run had
 stopped (tt at 1.10 us, ss_cold at 0.79 us) but has not been run to the end
 at every corner, so the 50 ps limit stays.
+
+34. Time step in the trim and mismatch testbenches
+==================================================
+
+The CI run at 2d5ceb9 lost the trim testbench at ss_cold, whose ring run at
+trim 63 stopped at 59.6 ns on a time step too small (node TRIM2), and three
+of the 30 mismatch samples at ss_cold, which stopped at 17 to 61 ns (nodes
+CODE4 and TRIM2). Both nodes are kit buffer outputs held at a rail, and both
+decks ran without a step limit. The ring testbench and the whole-circuit
+testbench already run with a 50 ps limit, which also lowers the smallest
+step that ngspice accepts by the same factor. The ring runs of the trim
+testbench and both runs of the mismatch testbench now take the same 50 ps
+limit.
