@@ -227,10 +227,9 @@ ff_hot    181.36       3.072         0.953         18.50
 
 Code 0 meets its limits of 2.85 to 3.15 ns at every corner. Code 31 misses
 its upper limit of 1.10 ns at ss_cold and ss_hot (design notes 10 and 26).
-The testbench runs at reltol = 1e-3. At tt the replica ring testbench gave a
-chain delay 1.8% longer and a ring period 0.25% longer at that tolerance than
-at 1e-4, so the code-0 figures above may read up to about 1.5% high. This
-bias is listed in ``signoff/pending``.
+The testbench runs at reltol = 1e-3. A run at ss_cold at 1e-4 gave code 0
+at 2.929 ns and code 31 at 1.205 ns, within 0.2% of the table (signoff sim,
+96eb5b3 with reltol changed in a copy of the deck).
 
 No trigger lost its output edge at any of these corners. The whole circuit
 runs with the calibration logic acting through d_cosim in Icarus, behind the

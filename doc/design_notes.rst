@@ -453,7 +453,10 @@ minutes each, seven or eight runs at once (signoff sim at 96eb5b3).
 Other options were tried on the ring testbench cut at 150 ns at tt. KLU and
 Sparse took the same time, and trtol = 20 saved nothing. reltol = 1e-3 took
 53 s against 85 s, but lengthened the chain delay by 1.8% and the period by
-0.25%, which is the bias noted in the datasheet's verification section. A
+0.25%. In the whole circuit the tolerance moved little: at ss_cold a run
+at 1e-4 gave code 0 at 2.9289 ns and code 31 at 1.205 ns, against 2.9299 ns
+and 1.2026 ns at 1e-3 (signoff sim, 96eb5b3 with reltol changed in a copy of
+the deck). The 1e-4 run took 74 minutes. A
 100 ps step limit passed the two points where the unlimited run had
 stopped (tt at 1.10 us, ss_cold at 0.79 us) but has not been run to the end
 at every corner, so the 50 ps limit stays.
