@@ -213,7 +213,8 @@ the code DAC and the four starved cells are drawn, and every deck of
 The table below gives the whole-circuit testbench at the five corners, one
 ``signoff sim`` run a corner at 96eb5b3, with the extracted starved cells and
 code DAC and the VSTARVE diode of design note 32. The calibrated trim is
-chosen by the logic in each run.
+chosen by the logic in each run. The CI run at 74c755e (clean clone) gave
+the same figures.
 
 ========= ============ ============= ============= ==================
 Corner    cal cycles   code 0 (ns)   code 31 (ns)  smallest fall (ps)

@@ -29,71 +29,59 @@ TRIG (50 ohm) -> in_buffer -> chain cells 1, 2 (starved_quad) -> out_buffer -> O
 The third build has the four starved cells and the code DAC drawn, extracted
 and put back, so every deck of the sign-off simulates their extracted
 netlists, with the bias path, the trim DAC and the buffers on the schematic.
-The table below gives single testbench runs (`signoff sim` at 96eb5b3, one run
-a corner) and the trim testbench of the CI run at c443a1b, which did not
-finish within its time (design note 33).
-
-| Testbench | Corner | Figures |
-|---|---|---|
-| top | five corners | no edge errors, calibration in 181.36 cycles, code 0 at 2.917 (ss_hot) to 3.080 ns (ff_cold), code 31 at 0.953 (ff_hot) to 1.203 ns (ss_cold, missed at ss_cold and ss_hot), smallest fall at least 14.59 ps |
-| trim (CI, c443a1b) | five corners | trim 0 gives at least 3.093 ns (ff_hot), trim 63 at most 2.867 ns (ss_cold), steps at most 0.89%, count resolution at least 1.26 |
-| ring | five corners | E of 0.215 (ff_cold) to 0.395 ns (ss_cold) at trim 32, start-up at most 39.9 ns |
-| supply | tt | 243.2 uA |
-| jitter | five corners | 3.49 to 4.54 ps (estimate from .noise), stretch limit of 4 ps missed at tt, ff_cold and ff_hot |
-| headroom | ss_cold | starving device 46.1 mV, switch drop 58.8 mV, DAC 90.2 mV |
-| starved_quad | five corners | path_ratio 0.99977 to 0.99979, DRC and LVS pass |
-| code_dac | five corners | DNL at most 0.049 LSB, DRC and LVS pass |
-
-The whole-circuit testbench took 44 to 48 minutes a corner, with seven or
-eight runs at once. The table below
-is still the first build's, from `bash .ci/run` on a clean clone at commit
-8ac3b30, with every block on the schematic.
+The table below comes from `bash .ci/run` on a clean clone at 74c755e, where
+`signoff run` printed SIGNOFF OPEN for the range gate (every failed item is
+listed in `signoff/pending`) and SIGNOFF PASS for the code DAC and the
+starved cells. signoff labels each figure by its least drawn block, so rows
+that simulate the extracted cells beside schematic blocks read "on the
+schematic".
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| function_typical | at most 0 | 0 | tt | met on the schematic |
-| function | at most 0 | 0 | tt | met on the schematic |
-| delay_code0 | at least 2.85, at most 3.15 | 3.453 ns | ss_cold | missed on the schematic |
-| cal_cycles | at most 200 | 181.36 cycles | ss_cold | met on the schematic |
-| monotonic | at least 0 | 16.146 ps | ss_hot | met on the schematic |
-| delay_code31 | at least 0.9, at most 1.1 | 1.287 ns | ss_cold | missed on the schematic |
-| trim_step | at most 1 | 0.89457 % | tt | met on the schematic |
-| trim_range_slow | at least 3 | 2.881 ns | ff_hot | missed on the schematic |
-| trim_range_fast | at most 3 | 3.4532 ns | ss_cold | missed on the schematic |
-| count_resolution | at least 1 | 0.90474 | ss_cold | missed on the schematic |
-| ring_startup | at most 100 | 65.743 ns | ff_hot | met on the schematic |
-| jitter | at most 8 | 5.4243 ps | ff_hot | met on the schematic |
-| jitter_stretch | at most 4 | 5.4243 ps | ff_hot | missed on the schematic (stretch) |
-| mismatch | at most 0.015 | 0.010614 | tt, sigma/mean of 30 samples | met on the schematic |
-| drift_stretch | at most 3 | 6.8734 % | ss_hot | missed on the schematic (stretch) |
-| supply_current | at most 250 | 134.14 uA | tt | met on the schematic |
-| model_agreement | at most 3 | not measured | - | not measured |
-| logic_bench | at most 0 | 0 | tt | met |
-| logic_reset | at most 0 | 0 | tt | met |
-| flow_setup | at least 0 | 0.2892 ns | tt | met |
-| flow_hold | at least 0 | 0.1306 ns | tt | met |
-| flow_violations | at most 0 | 0 | tt | met |
-| headroom_starve | at least 0 | 114.7 mV | ss_cold | met on the schematic |
-| headroom_switch | at most 100 | 83.446 mV | ss_cold | met on the schematic |
-| headroom_dac | at least 50 | 228.15 mV | ss_cold | met on the schematic |
+| function_typical | at most 0 | 0 | tt | met |
+| function | at most 0 | 0 | five corners | met |
+| delay_code0 | at least 2.85, at most 3.15 | 2.9174 ns (3.0797 ns at ff_cold) | ss_hot | met |
+| cal_cycles | at most 200 | 181.36 cycles | five corners | met |
+| monotonic | at least 0 | 14.592 ps | ss_cold | met |
+| delay_code31 | at least 0.9, at most 1.1 | 1.2026 ns (0.9527 ns at ff_hot) | ss_cold | missed at ss_cold and ss_hot, pending |
+| trim_step | at most 1 | 0.89094 % | ss_hot | met |
+| trim_range_slow | at least 3 | 3.0932 ns | ff_hot | met |
+| trim_range_fast | at most 3 | 2.8671 ns | ss_cold | met |
+| count_resolution | at least 1 | 1.1135 | ss_cold | met |
+| ring_startup | at most 100 | 39.858 ns | ff_cold | met |
+| jitter | at most 8 | 4.5419 ps | ff_hot | met (estimate from .noise) |
+| jitter_stretch | at most 4 | 4.5419 ps | ff_hot | missed (stretch) |
+| mismatch | at most 0.015 | 0.011293 | tt, 30 samples | met |
+| drift_stretch | at most 3 | 5.1464 % | ss_cold | missed (stretch) |
+| supply_current | at most 250 | 243.23 uA | tt | met |
+| model_agreement | at most 3 | not measured | - | pending, model not built |
+| logic_bench | at most 0 | 0 | - | met |
+| logic_reset | at most 0 | 0 | - | met |
+| flow_setup | at least 0 | 0.1753 ns | flow corners | met |
+| flow_hold | at least 0 | 0.1315 ns | flow corners | met |
+| flow_violations | at most 0 | 0 | - | met |
+| headroom_starve | at least 0 | 46.146 mV | ss_cold | met |
+| headroom_switch | at most 100 | 58.814 mV | ss_cold | met |
+| headroom_dac | at least 50 | 90.155 mV | ss_cold | met |
+| mismatch_ss_cold | at most 0.015 | 0.012011 | ss_cold, 30 samples | met |
+| trim_current_step | at most 0.95 | 0.92856 % | tt | met |
+| trim_current_range | at least 1.75 | 1.7719 | ff_hot | met |
+| trim_monotonic | at most 0 | 0 | five corners | met |
+| trim_settle_lsb | at most 0.2 | 0.064708 LSB | ss_hot | met |
 
-Rows that are not met stand in `signoff/pending` with their reasons. Code 0
-misses at ss_cold and both ends of the trim range miss, because the corners
-need a spread of starving current of about 1.8 against the trim's 1.6. Code 31
-misses at three corners, because the fixed delay of the buffers and restoring
-stages spreads 0.39 ns over the corners.
+The planted faults were all caught in the same run: the trim segment short
+and the counter edge in this configuration, and the swapped DAC bit in the
+code DAC's layout. The code DAC's DNL is at most 0.049 LSB and the starved
+cells' path ratio is 0.99977 to 0.99979 at the five corners.
 
-In the same run `make test` took 1727 s on 8 cores. The whole-circuit
-testbench (top) took 1422 to 1670 s at each corner, with the five corners in
-parallel, most of it in the 3.6 us of running ring during calibration. On a
-machine with 2 cores the run takes about four times as long.
-
-The CI of the second and third builds runs far over its aim of 30 minutes on
-8 cores. The landing at 7334c47 took 6019 s. The whole-circuit testbench
-(over 100 minutes a corner in the third build's CI run), the trim testbench (about
-40 minutes a corner in the second build) and the 60 samples of the mismatch
-runs take most of it, because every ring period of the calibration and the
-trim sweep is simulated at transistor level with the drawn blocks extracted.
+In the same run `make test` took 3044 s on 8 cores. The whole-circuit
+testbench takes most of it. Each corner took 30 to 49 minutes, almost all
+of it in the 3.6 us of running ring during calibration (design note 33).
+The trim testbench took 17 to 20 minutes a corner, and the 60 mismatch
+samples about 10 minutes on the cores left free. On a machine with 2 cores
+the run would take about three times as long, an estimate that was not run. The CI runs over its
+aim of 30 minutes because every ring period of the calibration is simulated
+at transistor level with the drawn blocks extracted.
 
 ## Using the IP
 
