@@ -448,7 +448,9 @@ with none.
 The settling time inside the code sweep had the most slack, so each code
 now fires 100 ns after its change instead of 150 ns, and the deck runs to
 8.64 us. The five corners of the whole-circuit testbench then took 44 to 48
-minutes each, seven or eight runs at once (signoff sim at 96eb5b3).
+minutes each, seven or eight runs at once (signoff sim at 96eb5b3). The
+CI run at 74c755e (clean clone, with design note 34) took 3044 s for
+``make test``.
 
 Other options were tried on the ring testbench cut at 150 ns at tt. KLU and
 Sparse took the same time, and trtol = 20 saved nothing. reltol = 1e-3 took
