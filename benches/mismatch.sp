@@ -40,6 +40,8 @@ XRING_LOAD ring_clk_buffered ring_clk vdd 0 sg13g2_buf_1
 
 * The sample keeps its mismatch across the reset, so the chain and the
 * ring below are the same devices. The search would move both alike.
+* Both runs keep a 50 ps step limit. Without it three samples at ss_cold
+* stopped on a time step too small.
 .control
 set wr_singlescale
 set wr_vecnames

@@ -10,9 +10,9 @@ Range gate whole-circuit testbench
 .option method=gear reltol=1e-3
 
 * The calibration runs the ring for 3.6 us, which dominates the cost of this
-* testbench. reltol = 1e-3 halves it and moves ring period and chain delay
-* alike, by about -0.45%. The 50 ps step limit stays: without it the run at
-* ss_cold stopped on a time step too small in the trim DAC during the search.
+* testbench. reltol = 1e-3 saves about 40% of it, and at ss_cold moved
+* code 0 and code 31 by under 0.2% against 1e-4. Keep the 50 ps step limit:
+* without it the run stopped on a time step too small during the search.
 
 * ---------------------------------------------------------------- supply and reference
 VDD  vdd 0 {vdd}

@@ -49,6 +49,8 @@ XRING_LOAD ring_clk_buffered ring_clk vdd 0 sg13g2_buf_1
 * The chain fires with the ring off at every trim, as after calibration.
 * The ring is timed at the pairs of adjacent trims where the smallest
 * period step lies, each run starting from the operating point.
+* The ring runs keep a 50 ps step limit. Without it the run at trim 63
+* stopped on a time step too small at ss_cold.
 .control
 set wr_singlescale
 set wr_vecnames
