@@ -23,6 +23,8 @@ VCLK clk_source 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)
 RCLK clk_source clk_ref 50
 VRST rst_source 0 PWL(0 0 105n 0 105.1n {vdd})
 RRST rst_source rst_n 50
+VREQ req_source 0 0
+RREQ req_source cal_req 50
 
 * ---------------------------------------------------------------- trigger and code through 50 ohm
 RTRIG trig_source trig 50
@@ -33,7 +35,7 @@ RCODE3 code_source3 code3 50
 RCODE4 code_source4 code4 50
 
 * ---------------------------------------------------------------- range gate
-XDUT vdd 0 iref trig clk_ref rst_n code4 code3 code2 code1 code0 out cal_done rangegate_top
+XDUT vdd 0 iref trig clk_ref rst_n cal_req code4 code3 code2 code1 code0 out cal_done rangegate_top
 XLOAD out 0 cap_cmim w=6.3u l=6.3u
 
 .control

@@ -11,6 +11,7 @@ module rangegate_cal #(
 ) (
     input  logic       clk_ref,
     input  logic       rst_n,
+    input  logic       cal_req,
     input  logic       ring_clk,
     input  logic [4:0] code_in,
     output logic [5:0] trim,
@@ -27,13 +28,15 @@ module rangegate_cal #(
     localparam int WINDOW_CYCLES  = 20;
     localparam int BIT_CYCLES     = SETTLE_CYCLES + WINDOW_CYCLES + 1;
     localparam int RELEASE_CYCLES = 6;
+    localparam int START_CYCLES   = 8;
     localparam int SUM_WIDTH      = COUNT_WIDTH + 1;
     localparam int COUNT_MAX      = (1 << COUNT_WIDTH) - 1;
 
     typedef enum logic [1:0] {
         SEARCH,
         RELEASE,
-        DONE
+        DONE,
+        START
     } state_t;
 
     state_t           state;
@@ -42,6 +45,10 @@ module rangegate_cal #(
     logic             window_ref;
     logic             rst_meta_n;
     logic             rst_sync_n;
+    logic             req_meta;
+    logic             req_sync;
+    logic             req_last;
+    logic [1:0]       done_age;
     logic [COUNT_WIDTH-1:0] rise_count;
     logic [COUNT_WIDTH-1:0] fall_count;
     logic [SUM_WIDTH-1:0]   period_count;
@@ -61,12 +68,43 @@ module rangegate_cal #(
     end
 
     // ------------------------------------------------------------
+    // Recalibration request
+    // ------------------------------------------------------------
+
+    // A rising request is taken only after two cycles of DONE, so a request
+    // raised just before CAL_DONE is dropped rather than cutting CAL_DONE
+    // to a one-cycle pulse.
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            req_meta <= 1'b0;
+            req_sync <= 1'b0;
+            req_last <= 1'b0;
+        end else begin
+            req_meta <= cal_req;
+            req_sync <= req_meta;
+            req_last <= req_sync;
+        end
+    end
+
+    always_ff @(posedge clk_ref or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            done_age <= 2'd0;
+        else if (state != DONE)
+            done_age <= 2'd0;
+        else if (done_age != 2'd3)
+            done_age <= done_age + 2'd1;
+    end
+
+    wire request = (state == DONE) && (done_age >= 2'd2) && req_sync && !req_last;
+
+    // ------------------------------------------------------------
     // Sequencer
     // ------------------------------------------------------------
 
     wire last_step    = (step == 5'(BIT_CYCLES - 1));
     wire last_bit     = (bit_index == 3'd0);
     wire last_release = (step == 5'(RELEASE_CYCLES - 1));
+    wire last_start   = (step == 5'(START_CYCLES - 1));
     wire search_ends  = (state == SEARCH) && last_step && last_bit;
     wire release_ends = (state == RELEASE) && last_release;
 
@@ -88,10 +126,22 @@ module rangegate_cal #(
                 end
                 RELEASE: begin
                     step <= step + 5'd1;
-                    if (last_release)
+                    if (last_release) begin
                         state <= DONE;
+                        step  <= 5'd0;
+                    end
                 end
-                default: step <= 5'd0;
+                START: begin
+                    step <= last_start ? 5'd0 : step + 5'd1;
+                    if (last_start)
+                        state <= SEARCH;
+                end
+                default: begin
+                    step      <= 5'd0;
+                    bit_index <= 3'd5;
+                    if (request)
+                        state <= START;
+                end
             endcase
         end
     end
@@ -115,7 +165,8 @@ module rangegate_cal #(
         if (!rst_n)
             ring_en <= 1'b0;
         else
-            ring_en <= rst_meta_n && (!rst_sync_n || ((state == SEARCH) && !search_ends));
+            ring_en <= rst_meta_n && (!rst_sync_n || request || (state == START) ||
+                                      ((state == SEARCH) && !search_ends));
     end
 
     // ------------------------------------------------------------
@@ -126,6 +177,8 @@ module rangegate_cal #(
 
     always_ff @(posedge clk_ref or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
+            trim <= 6'b100000;
+        end else if (request) begin
             trim <= 6'b100000;
         end else if ((state == SEARCH) && last_step) begin
             if (period_count > SUM_WIDTH'(TARGET_COUNT))
@@ -141,6 +194,9 @@ module rangegate_cal #(
 
     always_ff @(posedge clk_ref or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
+            cal_done <= 1'b0;
+            dac_code <= 5'd0;
+        end else if (request) begin
             cal_done <= 1'b0;
             dac_code <= 5'd0;
         end else if (release_ends || (state == DONE)) begin

@@ -8,7 +8,7 @@
 `timescale 1ps / 1ps
 
 module rangegate_cal_cosim (
-    input  logic [7:0]  inputs,
+    input  logic [8:0]  inputs,
     output logic [12:0] outputs
 );
 
@@ -16,6 +16,7 @@ module rangegate_cal_cosim (
     // d_cosim instance's pins.
     logic       clk_ref;
     logic       rst_n;
+    logic       cal_req;
     logic       ring_clk;
     logic [4:0] code_in;
     logic [5:0] trim;
@@ -23,12 +24,13 @@ module rangegate_cal_cosim (
     logic [4:0] dac_code;
     logic       cal_done;
 
-    assign {clk_ref, rst_n, ring_clk, code_in} = inputs;
+    assign {clk_ref, rst_n, cal_req, ring_clk, code_in} = inputs;
     assign outputs = {trim, ring_en, dac_code, cal_done};
 
     rangegate_cal calibration (
         .clk_ref  (clk_ref),
         .rst_n    (rst_n),
+        .cal_req  (cal_req),
         .ring_clk (ring_clk),
         .code_in  (code_in),
         .trim     (trim),

@@ -3,7 +3,7 @@
 * Calibration logic in d_cosim with kit buffers
 * ----------------------------------------------------------------
 
-.subckt rangegate_logic VDD VSS CLK_REF RST_N RING_CLK
+.subckt rangegate_logic VDD VSS CLK_REF RST_N CAL_REQ RING_CLK
 + CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RING_EN
 + DAC_CODE4 DAC_CODE3 DAC_CODE2 DAC_CODE1 DAC_CODE0 CAL_DONE
@@ -13,13 +13,13 @@ XBUF_CLK  CLK_BUF  CLK_REF  VDD VSS sg13g2_buf_1
 XBUF_RING RING_BUF RING_CLK VDD VSS sg13g2_buf_1
 
 * ---------------------------------------------------------------- input bridges
-ABRIDGE_IN [ CLK_BUF RST_N RING_BUF CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0 ]
-+ [ d_clk_ref d_rst_n d_ring_clk d_code4 d_code3 d_code2 d_code1 d_code0 ] logic_in
+ABRIDGE_IN [ CLK_BUF RST_N CAL_REQ RING_BUF CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0 ]
++ [ d_clk_ref d_rst_n d_cal_req d_ring_clk d_code4 d_code3 d_code2 d_code1 d_code0 ] logic_in
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 
 * ---------------------------------------------------------------- logic
 * Pins map onto the wrapper's two vectors from the most significant bit down.
-ACAL [ d_clk_ref d_rst_n d_ring_clk d_code4 d_code3 d_code2 d_code1 d_code0 ]
+ACAL [ d_clk_ref d_rst_n d_cal_req d_ring_clk d_code4 d_code3 d_code2 d_code1 d_code0 ]
 + [ d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_ring_en
 +   d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_cal_done ] rangegate_cal_vvp
 .model rangegate_cal_vvp d_cosim simulation="ivlng"

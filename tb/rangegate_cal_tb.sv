@@ -37,6 +37,7 @@ module rangegate_cal_tb;
     ) dut (
         .clk_ref  (clk_ref),
         .rst_n    (rst_n),
+        .cal_req  (1'b0),
         .ring_clk (ring_clk),
         .code_in  (code_in),
         .trim     (trim),
