@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 BUILD   := build
 
-.PHONY: all setup rtl layout layout-plot logic logic-bench logic-reset logic-flow stimulus run test pytest signoff pending datasheet clean
+.PHONY: all setup rtl layout layout-plot logic logic-bench logic-reset logic-flow stimulus run test pytest signoff pending records-sim records datasheet clean
 
 all: rtl layout
 
@@ -113,6 +113,24 @@ signoff: setup rtl layout
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# ---------------------------------------------------------------- long records of the model
+# Outside CI. Transistor runs give the model's parameters at each corner and
+# the spreads at tt; the records and the logic testbench's parameter sets
+# are written from them and committed.
+RECORDS     := $(BUILD)/records
+RECORDS_RUN ?= make records at $(shell git rev-parse --short HEAD)
+
+records-sim: setup rtl layout
+	$(SIGNOFF) sim signoff/rangegate.toml model -j 5 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out $(RECORDS)/model
+	$(SIGNOFF) sim signoff/rangegate.toml mismatch -j 8 --corner tt --out $(RECORDS)/mismatch
+	$(SIGNOFF) sim records/code_dac_mismatch.toml code_dac -j 8 --corner tt --out $(RECORDS)/code_dac
+
+records: records-sim
+	$(PYTHON) -m rangegate.records $(RECORDS)/model/spec/model $(RECORDS)/mismatch/spec/mismatch \
+	  $(RECORDS)/code_dac/spec/code_dac doc "$(RECORDS_RUN)"
+	$(PYTHON) -m rangegate.model_params $(RECORDS)/model/spec/model $(RECORDS)/mismatch/spec/mismatch \
+	  tb/params "$(RECORDS_RUN)"
 
 # ---------------------------------------------------------------- datasheet tables and plots
 datasheet:

@@ -421,3 +421,71 @@ table gives each finding with the fix taken or the reason for none.
        clean 50 ps edges, and the datasheet asks for a clean trigger. The
        NAND copy of R31 would also remove it.
      - none, stated in the datasheet's triggering section
+
+5. Review of the recalibration request
+======================================
+
+The recalibration request (CAL_REQ) changes the calibration sequence, so its
+plan was reviewed before it was built, by a reviewer who had only the
+specification and the plan. The reviewer worked the cases by hand from the
+plan's own figures and simulated nothing. The table below gives the faults
+found. Cases that held were a request near a clock edge, a request held
+high, CAL_REQ high through reset, the settling from code 31 and trim 63
+within START (0.28% left when the first window opens), RST_N during a
+recalibration and the supply current of the three added flip-flops.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - A request raised 10 to 30 ns before CAL_DONE rises reaches the end
+       of its synchroniser in the first DONE cycle, so CAL_DONE is high
+       for one or two cycles only. A host that starts on that edge
+       triggers at trial trims.
+     - medium
+     - A request is taken only after DONE has lasted two cycles, and the
+       edge detector runs in every state. CAL_DONE is never high for less
+       than three cycles, and a request raised after CAL_DONE is seen high
+       is never lost.
+     - logic testbench: request rise swept around CAL_DONE's rise
+   * - Q2
+     - A request raised during a calibration and held is dropped, and no
+       new edge follows, so no recalibration runs.
+     - low
+     - The datasheet gives the handshake. CAL_REQ may rise only while
+       CAL_DONE is high, and CAL_DONE falling is the acknowledge.
+     - logic testbench: request held from cycle 100 of the reset
+       calibration
+   * - Q3
+     - A 20 ns RST_N pulse taken at code 31 opens the first window about
+       200 ns after the code step, with 3% of the current error left, which
+       can end the search one step low.
+     - medium
+     - The datasheet gives a minimum RST_N low time of 8 reference cycles
+       once the chain has run at a code other than 0. The reset path is
+       unchanged, so the reset calibration keeps its 182 cycles.
+     - none, stated in the datasheet's calibration section
+   * - Q4
+     - The planned transistor check triggered at code 31 after the
+       recalibration, gave CODE_IN no time at 31 before the request, and
+       asked for the same trim twice, which one edge of window phase can
+       break.
+     - low
+     - The recalibration testbench holds code 31 for 300 ns before the
+       request, returns CODE_IN to 0 while CAL_DONE is low, triggers 75 ns
+       after CAL_DONE, and accepts trims one step apart.
+     - recalibration testbench at tt
+   * - Q5
+     - The delay during a recalibration starts near the code-31 value
+       while VSTARVE leaves it, so it spans about 1.0 to 4.4 ns, not 2.2 to
+       4.4 ns.
+     - low
+     - The datasheet gives 1.0 to 4.4 ns, and states that the delay is not
+       valid from the rise of CAL_REQ until 75 ns after CAL_DONE rises.
+     - recalibration testbench at tt: trigger in START

@@ -24,10 +24,15 @@ module rangegate_model #(
     real charge_fc;      // Q, ramp charge of both cells
     real unit_ua;        // I_u, one code DAC unit at trim 0
     real base_units;     // B, units always on
+    real trim_exponent;  // compression of the trim law at VSTARVE
     real overhead_ns;    // E, ring period less the chain's code-0 delay
     real rise_ns;        // trigger rise to output rise
     real jitter_ps;      // sigma of the chain delay, estimate from .noise
     real ring_scale;     // ring cell delay over chain cell delay (mismatch)
+
+    // Code weights in units, binary as drawn. The mismatch records move
+    // them by hierarchical assignment.
+    real weight [5] = '{1.0, 2.0, 4.0, 8.0, 16.0};
 
     integer seed = SEED;
 
@@ -54,6 +59,7 @@ module rangegate_model #(
                 "charge_fc":   begin charge_fc   = value; found++; end
                 "unit_ua":     begin unit_ua     = value; found++; end
                 "base_units":  begin base_units  = value; found++; end
+                "trim_exponent": begin trim_exponent = value; found++; end
                 "overhead_ns": begin overhead_ns = value; found++; end
                 "rise_ns":     begin rise_ns     = value; found++; end
                 "jitter_ps":   begin jitter_ps   = value; found++; end
@@ -62,8 +68,8 @@ module rangegate_model #(
             endcase
         end
         $fclose(file);
-        if (found != 8)
-            $fatal(1, "rangegate_model: %0s: %0d of 8 parameters", path, found);
+        if (found != 9)
+            $fatal(1, "rangegate_model: %0s: %0d of 9 parameters", path, found);
     endtask
 
     initial begin
@@ -78,13 +84,19 @@ module rangegate_model #(
     // ------------------------------------------------------------
 
     // g(t): the ratio mirror's (188 + t) / (252 - t), normalised to trim 0
+    // and compressed by the fitted exponent
     function automatic real trim_gain(input logic [5:0] t);
-        return (188.0 + t) / (252.0 - t) * 252.0 / 188.0;
+        return ((188.0 + t) / (252.0 - t) * 252.0 / 188.0) ** trim_exponent;
     endfunction
 
-    // I = I_u (B + d) g(t), in uA
+    // I = I_u (B + d) g(t), in uA, with d summed from the code's weights
     function automatic real starve_ua(input logic [4:0] d, input logic [5:0] t);
-        return unit_ua * (base_units + d) * trim_gain(t);
+        real units;
+        units = base_units;
+        for (int k = 0; k < 5; k++)
+            if (d[k])
+                units += weight[k];
+        return unit_ua * units * trim_gain(t);
     endfunction
 
     // delay = t_f + Q / I, in ns (fC / uA = ns)

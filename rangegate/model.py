@@ -9,35 +9,30 @@ import numpy as np
 
 # ---------------------------------------------------------------- trim law
 # The trim DAC's ratio mirror takes 252 - t fingers into its diode and
-# 188 + t into its output, normalised here to trim 0.
+# 188 + t into its output, normalised here to trim 0. The code DAC's
+# output conductance compresses that ratio at VSTARVE, so the law is
+# raised to a fitted exponent, near 0.93.
 TRIM_IN = 252
 TRIM_OUT = 188
 CODES = 32
 TRIMS = 64
 
-# parameter file: name, unit of the file, scale to SI
-PARAMETERS = [
-    ("fixed_ns",    1e-9),
-    ("charge_fc",   1e-15),
-    ("unit_ua",     1e-6),
-    ("base_units",  1.0),
-    ("overhead_ns", 1e-9),
-    ("rise_ns",     1e-9),
-    ("jitter_ps",   1e-12),
-    ("ring_scale",  1.0),
-]
+# parameter file, in this order
+PARAMETERS = ["fixed_ns", "charge_fc", "unit_ua", "base_units", "trim_exponent",
+              "overhead_ns", "rise_ns", "jitter_ps", "ring_scale"]
+EXPONENTS = np.linspace(0.80, 1.10, 301)
 
 
 class ModelError(ValueError):
     pass
 
 
-def trim_gain(trim):
-    """g(t), the master current at trim t over that at trim 0."""
+def trim_gain(trim, exponent=1.0):
+    """g(t), the starving current at trim t over that at trim 0."""
     trim = np.asarray(trim, dtype=float)
     if np.any((trim < 0) | (trim > TRIMS - 1)):
         raise ModelError("trim outside 0 to 63")
-    return (TRIM_OUT + trim) / (TRIM_IN - trim) * TRIM_IN / TRIM_OUT
+    return ((TRIM_OUT + trim) / (TRIM_IN - trim) * TRIM_IN / TRIM_OUT) ** exponent
 
 
 def starve_current(params, code, trim):
@@ -45,7 +40,7 @@ def starve_current(params, code, trim):
     code = np.asarray(code, dtype=float)
     if np.any((code < 0) | (code > CODES - 1)):
         raise ModelError("code outside 0 to 31")
-    return params["unit_ua"] * 1e-6 * (params["base_units"] + code) * trim_gain(trim)
+    return params["unit_ua"] * 1e-6 * (params["base_units"] + code) * trim_gain(trim, params["trim_exponent"])
 
 
 def delay(params, code, trim):
@@ -63,10 +58,12 @@ def ring_period(params, trim, code=0):
 def fit(points):
     """Fit the delay law to block simulations.
 
-    points holds (code, trim, diode current in A, delay in s) rows. The
-    diode currents over g(t) are a straight line in code, whose slope is
-    I_u and whose intercept is I_u B. The delays are then a straight line
-    in 1 / current, whose intercept is t_f and whose slope is Q.
+    points holds (code, trim, diode current in A, delay in s) rows. For
+    each trim exponent on a grid, the diode currents over g(t) are a
+    straight line in code, whose slope is I_u and whose intercept is I_u B,
+    and the exponent with the least relative residual is kept. The delays
+    are a straight line in 1 / current, whose intercept is t_f and whose
+    slope is Q.
     """
     rows = np.asarray(points, dtype=float)
     if rows.ndim != 2 or rows.shape[1] != 4:
@@ -74,12 +71,21 @@ def fit(points):
     if not np.all(np.isfinite(rows)):
         raise ModelError("a fit point is not finite")
     code, trim, current, chain = rows.T
-    if np.unique(code).size < 2 or rows.shape[0] < 3:
-        raise ModelError("the fit needs two codes or more and three points or more")
+    if np.unique(code).size < 2 or np.unique(trim).size < 2 or rows.shape[0] < 4:
+        raise ModelError("the fit needs two codes, two trims and four points or more")
     if np.any(current <= 0) or np.any(chain <= 0):
         raise ModelError("currents and delays must be positive")
 
-    slope, intercept = np.polyfit(code, current / trim_gain(trim), 1)
+    best = None
+    for exponent in EXPONENTS:
+        scaled = current / trim_gain(trim, exponent)
+        slope, intercept = np.polyfit(code, scaled, 1)
+        residual = float(np.sum((scaled / (intercept + slope * code) - 1) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, exponent, slope, intercept)
+    _, exponent, slope, intercept = best
+    if exponent in (EXPONENTS[0], EXPONENTS[-1]):
+        raise ModelError(f"the trim exponent ends at the edge of its grid ({exponent:.3f})")
     if slope <= 0 or intercept <= 0:
         raise ModelError(f"the diode current does not rise with code (slope {slope:g} A)")
     charge, fixed = np.polyfit(1 / current, chain, 1)
@@ -90,17 +96,18 @@ def fit(points):
         "charge_fc": charge * 1e15,
         "unit_ua": slope * 1e6,
         "base_units": intercept / slope,
+        "trim_exponent": float(exponent),
     }
 
 
 # ---------------------------------------------------------------- parameter file
 
 def write_params(path, params, header=()):
-    missing = [name for name, _ in PARAMETERS if name not in params]
+    missing = [name for name in PARAMETERS if name not in params]
     if missing:
         raise ModelError(f"parameters missing: {', '.join(missing)}")
     lines = [f"# {line}" for line in header]
-    lines += [f"{name:<12} {params[name]:.9g}" for name, _ in PARAMETERS]
+    lines += [f"{name:<14} {params[name]:.9g}" for name in PARAMETERS]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -123,7 +130,7 @@ def read_params(path):
         if not math.isfinite(value):
             raise ModelError(f"{path}:{number}: {fields[1]} is not finite")
         params[fields[0]] = value
-    missing = [name for name, _ in PARAMETERS if name not in params]
+    missing = [name for name in PARAMETERS if name not in params]
     if missing:
         raise ModelError(f"{path}: parameters missing: {', '.join(missing)}")
     return params

@@ -161,6 +161,7 @@ def bench():
         "charge_fc": params["charge_fc"],
         "unit_ua": params["unit_ua"],
         "base_units": params["base_units"],
+        "trim_exponent": params["trim_exponent"],
         "overhead_ns": params["overhead_ns"],
         "jitter_ps": params["jitter_ps"],
     }

@@ -12,7 +12,7 @@ from rangegate import model
 from rangegate.bench import BenchError, values
 from rangegate.model_bench import FIT_POINTS, max_error_pct, sv_sweep
 
-KNOWN = {"fixed_ns": 0.30, "charge_fc": 100.0, "unit_ua": 3.0, "base_units": 11.0,
+KNOWN = {"fixed_ns": 0.30, "charge_fc": 100.0, "unit_ua": 3.0, "base_units": 11.0, "trim_exponent": 0.93,
          "overhead_ns": 0.25, "rise_ns": 0.20, "jitter_ps": 4.0, "ring_scale": 1.0}
 
 
@@ -26,14 +26,15 @@ def points_of(params, fit_points=FIT_POINTS):
 def test_delay_law_by_hand():
     # trim 0: 0.30 ns + 100 fC / (3 uA x 11)
     assert model.delay(KNOWN, 0, 0) == pytest.approx(0.30e-9 + 100e-15 / 33e-6, rel=1e-12)
-    # trim 63: g = 251/189 x 252/188, code 31 adds 31 units
-    gain = 251 / 189 * 252 / 188
+    # trim 63: g = (251/189 x 252/188) ** 0.93, code 31 adds 31 units
+    gain = (251 / 189 * 252 / 188) ** 0.93
     assert model.delay(KNOWN, 31, 63) == pytest.approx(0.30e-9 + 100e-15 / (3e-6 * 42 * gain), rel=1e-12)
 
 
 def test_trim_gain_range():
     assert model.trim_gain(0) == pytest.approx(1.0)
     assert model.trim_gain(63) == pytest.approx(1.78014, rel=1e-5)
+    assert model.trim_gain(63, 0.5) == pytest.approx(1.78014 ** 0.5, rel=1e-5)
     with pytest.raises(model.ModelError):
         model.trim_gain(64)
 
@@ -46,8 +47,13 @@ def test_ring_period_adds_overhead():
 
 def test_fit_recovers_known_parameters():
     found = model.fit(points_of(KNOWN))
-    for name in ("fixed_ns", "charge_fc", "unit_ua", "base_units"):
+    for name in ("fixed_ns", "charge_fc", "unit_ua", "base_units", "trim_exponent"):
         assert found[name] == pytest.approx(KNOWN[name], rel=1e-6), name
+
+
+def test_fit_sees_a_full_trim_law():
+    found = model.fit(points_of(dict(KNOWN, trim_exponent=1.0)))
+    assert found["trim_exponent"] == pytest.approx(1.0, abs=1e-9)
 
 
 def test_fit_sees_double_charge():
@@ -70,6 +76,8 @@ def test_fit_refuses_bad_points():
     good = points_of(KNOWN)
     with pytest.raises(model.ModelError):
         model.fit(good[:2])
+    with pytest.raises(model.ModelError):
+        model.fit([row for row in good if row[1] == 32])
     with pytest.raises(model.ModelError):
         model.fit([row[:3] for row in good])
     with pytest.raises(model.ModelError):
