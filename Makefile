@@ -115,8 +115,15 @@ pending:
 	@cat signoff/pending
 
 # ---------------------------------------------------------------- datasheet tables and plots
-datasheet:
-	$(PYTHON) -m rangegate.datasheet $(BUILD)/signoff/rangegate/spec
+# The defaults read a local signoff run and a signoff sim of the model bench.
+DATASHEET_SPEC      ?= $(BUILD)/signoff/rangegate/spec
+DATASHEET_MODEL     ?= $(BUILD)/signoff/rangegate.sim.model/spec/model
+DATASHEET_RUN       ?= signoff run at $(shell git rev-parse --short HEAD)
+MODEL_COMMIT        ?= $(shell git rev-parse --short HEAD)
+DATASHEET_MODEL_RUN ?= signoff sim of the model bench at $(MODEL_COMMIT)
+
+datasheet: setup
+	$(PYTHON) -m rangegate.datasheet "$(DATASHEET_SPEC)" "$(DATASHEET_MODEL)" "$(DATASHEET_RUN)" "$(DATASHEET_MODEL_RUN)"
 
 clean:
 	rm -rf $(BUILD)

@@ -88,14 +88,24 @@ an estimate from the time constant and was not simulated.
 4. Characteristics
 ==================
 
-.. include:: results.rst
+.. include:: characteristics.rst
 
-The delay against code after calibration and the code-0 delay against trim
-are plotted below from the same run (schematic), by ``make datasheet``.
+The delay against code after calibration at the five corners is plotted
+below from the top testbench of the |run| (extracted core). The limits at
+codes 0 and 31 are marked.
 
 .. image:: plots/delay_vs_code.png
 
+The code-0 delay against trim at the five corners is plotted below from the
+trim testbench of the |run| (extracted core), with the 3.0 ns target.
+
 .. image:: plots/trim_sweep.png
+
+The model's error against the transistor sweep of the same 32 codes is
+plotted below for the five corners, from the |model run| (model against the
+extracted core).
+
+.. image:: plots/model_error.png
 
 The jitter figure is an estimate from .noise of the summed starving current
 of the two cells, integrated from 1 kHz to 500 MHz and scaled by the ramp
