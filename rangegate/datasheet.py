@@ -268,14 +268,11 @@ def sigma_over_mean(numbers):
 
 
 def untrimmed_delay(params, code, trim=UNTRIMMED_TRIM):
-    """Model delay in seconds at a fixed trim: t_f + Q / (I_u (B + d) g(t)^p)."""
-    if "trim_exponent" not in params:
-        raise DatasheetError("the model parameters hold no trim_exponent")
-    gain = float(model.trim_gain(trim)) ** params["trim_exponent"]
-    current = params["unit_ua"] * 1e-6 * (params["base_units"] + code) * gain
-    if not current > 0:
-        raise DatasheetError(f"the model's starving current at code {code} is not positive")
-    return params["fixed_ns"] * 1e-9 + params["charge_fc"] * 1e-15 / current
+    """Model delay in seconds at a fixed trim."""
+    try:
+        return float(model.delay(params, code, trim))
+    except (KeyError, model.ModelError) as error:
+        raise DatasheetError(f"the model parameters cannot give the untrimmed delay: {error}") from None
 
 
 def read_model_params(path):
