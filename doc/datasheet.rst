@@ -22,7 +22,20 @@ ratio (188 + t) / (252 - t), so every trim step is near 0.92% of current. At
 reset a successive-approximation search on the trim sets a replica ring
 oscillator, built from copies of the input buffer, both cells and the output
 buffer, to the period that corresponds to 3.0 ns at code 0. The ring is then
-stopped and the chain serves the user's code.
+stopped and the chain serves the user's code. A recalibration can be
+requested at any time after the first one, for example after a change of
+temperature.
+
+The blocks and their signals are shown below.
+
+::
+
+  IREF 10 uA -> bias_mirror -> trim_dac (6 b) -> code_dac (11 + 31 units) -> VSTARVE
+                                  ^ trim[5:0]                                  |
+  CLK_REF, RST_N, CAL_REQ -> rangegate_cal (SAR) <- RING_CLK <- ring A, B <----+
+                                  | dac_code[4:0], ring_en      (starved_quad) |
+  CODE_IN[4:0] -------------------+                                            v
+  TRIG (50 ohm) -> in_buffer -> chain cells 1, 2 (starved_quad) -> out_buffer -> OUT
 
 2. Pins
 =======
@@ -38,15 +51,34 @@ IREF        input     10 uA reference current into the pin
 TRIG        input     trigger, 50 ohm source, falling edge delayed
 CLK_REF     input     50 MHz reference clock for the calibration
 RST_N       input     reset, low active, calibration starts at its release
+CAL_REQ     input     recalibration request, rising edge, synchronised
 CODE_IN4..0 input     delay code, 0 = 3.0 ns, 31 = 1.0 ns
 OUT         output    delayed trigger, drives 60 fF
-CAL_DONE    output    high once the calibration has finished
+CAL_DONE    output    high once a calibration has finished
 =========== ========= =====================================================
 
-3. Operation
+3. Operating conditions
+=======================
+
+The IP is specified under the conditions below. The five corners of section
+5 combine the process corners with the ends of the supply and temperature
+ranges.
+
+==================== ================================================
+Condition            Value
+==================== ================================================
+Supply VDD           1.08 to 1.32 V
+Temperature          -20 to 85 C
+Reference current    10 uA into IREF
+Reference clock      50 MHz on CLK_REF
+Trigger source       50 ohm, 50 ps edges
+Output load          60 fF
+==================== ================================================
+
+4. Operation
 ============
 
-3.1 Calibration
+4.1 Calibration
 ---------------
 
 The calibration runs in reference cycles after the release of RST_N.
@@ -65,9 +97,42 @@ done              CAL_DONE set, the delay code follows CODE_IN
 
 CAL_DONE rises 182 reference cycles after reset release. The target count is
 242 edges in a 400 ns window, which stops the search at ring periods of
-3.29 ns or more.
+3.29 ns or more. Once the chain has run at a code other than 0, RST_N must
+stay low for at least 8 reference cycles, so that the starving bias line has
+settled to code 0 before the first window opens.
 
-3.2 Triggering
+TRIG must idle high while CAL_DONE is low. Each falling edge of the chain
+draws charge from the starving bias line that the ring shares, and an edge
+inside a count window can move the count.
+
+4.2 Recalibration
+-----------------
+
+A rising edge on CAL_REQ starts a new calibration once CAL_DONE has been high
+for two reference cycles. CAL_REQ passes through a two-flip-flop
+synchroniser, so CAL_DONE falls 2 to 3 cycles after CAL_REQ rises, and that
+fall is the acknowledge. The trim then returns to 100000, DAC_CODE returns to
+0 and the ring starts. The logic waits 8 cycles for the bias line to settle
+from the user's code, and then runs the search and release of the reset
+calibration. CAL_DONE rises again 191 reference cycles (3.8 us) after the
+rise of CAL_REQ, give or take the one cycle of the synchroniser.
+
+The handshake is as follows. CAL_REQ may rise only while CAL_DONE is high,
+and must then stay high for at least two reference cycles. A request raised
+while a calibration runs, or within two cycles of the rise of CAL_DONE, is
+ignored, and a request held high starts one calibration only. Where no
+acknowledge follows, CAL_REQ must be low for two cycles before it is raised
+again.
+
+During a recalibration the chain still delays TRIG, but at code 0 and the
+trim under trial, while the bias line moves from the user's code. The delay
+is then anywhere from about 1.0 to 4.4 ns and is not valid from the rise of
+CAL_REQ until 75 ns after CAL_DONE rises again. A falling trigger in the
+first 8 cycles after CAL_DONE falls is settled out before the first window
+opens, but TRIG should idle high for the rest of the recalibration, as at
+reset.
+
+4.3 Triggering
 --------------
 
 The chain may be triggered from 75 ns after the rising edge of CAL_DONE. The
@@ -85,7 +150,7 @@ under 1% of the current at code 0. A jump from code 31 to code 0 settles to
 1% of the code-0 current after about 5.3 time constants, or 240 ns, which is
 an estimate from the time constant and was not simulated.
 
-4. Characteristics
+5. Characteristics
 ==================
 
 .. include:: characteristics.rst
@@ -124,7 +189,71 @@ fixed-seed samples at tt, taken as the chain-to-ring ratio times the target
 period, lengthened by a share of one trim step drawn from each sample's
 seed.
 
-5. Code DAC layout
+6. Real-number model
+====================
+
+``model/rangegate_model.sv`` is a real-number SystemVerilog model of the
+analog core, with the ports of ``rangegate_core`` (TRIG, TRIM, CODE,
+RING_EN, OUT and RING_CLK), for system simulation. A falling trigger gives a
+falling OUT after
+
+  delay = t_f + Q / (I_u (B + d) g(t)^p),   g(t) = (188 + t) / (252 - t) x 252 / 188,
+
+where d is the code, summed from its five binary weights, and t the trim.
+The trim law is the ratio mirror's, raised to a fitted exponent p because
+the code DAC's output conductance compresses it at the starving bias line.
+A seeded Gaussian term with the sigma of the jitter estimate is added to
+each delay. A rising trigger raises OUT after a fixed time, and a trigger
+that rises before OUT has fallen loses its edge, as in the circuit. While
+RING_EN is high, RING_CLK toggles every half of the ring period, which is
+the code-0 delay at the present trim plus the overhead E. The model holds no
+bias-line settling, so a change of code or trim acts at once. Its parameters
+are read from a file given by ``+params=FILE``.
+
+The model bench (``signoff/rangegate.toml``, bench ``model``) fits the
+parameters at each corner from short transistor runs of the core. Seven
+triggers at codes 0, 12 and 31 and trims 0, 32 and 63 give the VSTARVE diode
+current and the delay. The currents over g(t)^p are a straight line in code,
+whose slope is I_u and whose intercept is I_u B, and p is the exponent with
+the least residual. The delays are a straight line in 1/I, whose intercept
+is t_f and whose slope is Q. E comes from 200 ns of the ring at the
+calibrated trim, and the jitter from the jitter testbench's .noise
+estimate. The bench then searches the trim on the chain's own code-0 delay,
+runs the SystemVerilog model in Icarus at all 32 codes at that trim, and
+compares it with a transistor sweep of the same codes.
+
+The fitted parameters are listed below (signoff sim of the model bench at
+4106bef, extracted core). The files ``tb/params/CORNER.params`` hold them
+for the logic testbench.
+
+========= ======== ======== ======== ====== ====== ======= ========= ======== =====
+Corner    t_f (ns) Q (fC)   I_u (uA) B      p      E (ns)  rise (ns) jit (ps) trim
+========= ======== ======== ======== ====== ====== ======= ========= ======== =====
+tt        0.356    64.51    1.856    11.24  0.932  0.275   0.637     4.21     18
+ss_cold   0.631    74.08    1.733    11.27  0.947  0.384   1.000     3.49     56
+ss_hot    0.584    65.66    1.762    11.32  0.940  0.387   1.013     3.95     36
+ff_cold   0.225    64.72    1.964    11.17  0.921  0.233   0.434     4.24     7
+ff_hot    0.196    63.57    1.963    11.20  0.917  0.246   0.469     4.54     3
+========= ======== ======== ======== ====== ====== ======= ========= ======== =====
+
+The model's largest error against the transistor sweep is 0.41% at tt,
+2.13% at ss_cold, 0.77% at ss_hot, 0.27% at ff_cold and 0.36% at ff_hot,
+against the 3% limit. At ss_cold the error climbs from -1.3% at code 0 to
++2.1% at code 31, because the fixed delay grows with the current there
+(design note 35).
+
+6.1 Long records
+----------------
+
+.. include:: records.rst
+
+.. image:: plots/records.png
+
+The yield at the slow corners is zero because code 31 lies at 1.21 to
+1.24 ns there, the miss of the delay_code31 row. ``make records`` repeats
+the transistor runs and rewrites these records and the parameter files.
+
+7. Code DAC layout
 ==================
 
 The code DAC is drawn from the kit's sg13_lv_nmos and sg13_lv_pmos PCells by
@@ -172,7 +301,7 @@ ff_hot    0.025     0.205     3.727        15.64       1.376
 The specification's limit on the DNL is 0.5 LSB at every corner. No mismatch
 run has been made on the drawn DAC.
 
-6. Starved cell layout
+8. Starved cell layout
 ======================
 
 The four starved cells, the chain's two and the ring's two, are drawn as one
@@ -208,7 +337,7 @@ The row holds the ratio within 0.98 to 1.02 and is met at every corner. The
 leaf is instanced once in the core, so chain and ring simulate one extracted
 netlist in every deck of ``signoff/rangegate.toml``.
 
-7. Verification
+9. Verification
 ===============
 
 Every row of the specification has a testbench in ``signoff/rangegate.toml``

@@ -475,3 +475,33 @@ testbench already run with a 50 ps limit, which also lowers the smallest
 step that ngspice accepts by the same factor. The ring runs of the trim
 testbench and both runs of the mismatch testbench now take the same 50 ps
 limit.
+
+35. Trim law of the model
+=========================
+
+The first fit of the model took the ratio mirror's law (188 + t) / (252 - t)
+as it is. Against the transistor sweep at the calibrated trim it erred by
+0.69% at tt, 2.25% at ss_cold, 0.92% at ss_hot, 1.60% at ff_cold and 2.24%
+at ff_hot (signoff sim of the model bench at 5b5dfe4, one run a corner).
+The VSTARVE diode currents of the seven fit points showed the cause: at
+trims 0 and 63 they lay 1.7% above and 2.0% below the ideal law, because the
+code DAC's output conductance compresses the trim ratio at the starving bias
+line (the trim DAC's own VNM current spans 1.772, the diode current about
+1.72). The fast corners calibrate at trims 3 and 7, far from the middle
+where the law was pinned.
+
+The law is now raised to a fitted exponent p, chosen on a grid of 0.001 for
+the least residual of the currents. p comes out at 0.917 to 0.947, and the
+largest error fell to 0.41% at tt, 2.13% at ss_cold, 0.77% at ss_hot,
+0.27% at ff_cold and 0.36% at ff_hot (signoff sim at 4106bef).
+
+What is left at ss_cold is a slope in code, from -1.3% at code 0 to +2.1%
+at code 31. The fixed delay there grows with the current, as the sensing
+lag of design note 26 does. A term in 1/I squared took the error below
+0.3% at every corner in an offline fit of the same runs, but it is not part
+of the model's law of a fixed delay plus a charge over a current, and the
+row is met without it, so it was left out.
+
+The planted fault code_dac_half_msb draws and netlists bit 4 with 8 units.
+The fit then finds a base of 15.9 units and a unit of 1.37 uA, and the model
+errs by 14.9% at code 16 at tt (signoff sim at 4106bef on a patched copy).
