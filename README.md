@@ -13,12 +13,16 @@ inverter cells whose starving current is a fixed base current plus five
 binary-weighted switched currents of one split starving device. At reset a
 successive-approximation search sets a 6-bit trim of the master current so
 that a replica ring oscillator, built from copies of every element of the
-delay path, runs at the period that corresponds to 3.0 ns at code 0.
+delay path, runs at the period that corresponds to 3.0 ns at code 0. A
+recalibration request reruns the search, for example after a change of
+temperature. A real-number SystemVerilog model of the core, fitted to the
+extracted circuit at each corner, serves system simulation and the long
+mismatch records.
 
 ```
 IREF 10 uA -> bias_mirror -> trim_dac (6 b) -> code_dac (base + 31 units) -> VSTARVE
                                  ^ trim[5:0]                                   |
-CLK_REF 50 MHz -> rangegate_cal (SAR) <- RING_CLK <- ring cells A, B <---------+
+CLK_REF, CAL_REQ -> rangegate_cal (SAR) <- RING_CLK <- ring cells A, B <-------+
                      | dac_code[4:0], ring_en          (starved_quad)          |
 CODE[4:0] -----------+                                                         v
 TRIG (50 ohm) -> in_buffer -> chain cells 1, 2 (starved_quad) -> out_buffer -> OUT (60 fF)
@@ -89,8 +93,12 @@ The IP may be triggered from 75 ns after the rising edge of CAL_DONE, which
 comes 182 reference cycles after RST_N is released. A trigger must stay low for
 at least 4.0 ns and high for at least 2.0 ns, because a rising trigger re-arms
 the chain at once. A trigger may follow a one-code change by 100 ns, and a
-jump across the whole code range needs about 240 ns. The datasheet gives the pins and
-the calibration sequence.
+jump across the whole code range needs about 240 ns. TRIG must idle high
+while CAL_DONE is low. A rising CAL_REQ, raised while CAL_DONE is high,
+reruns the calibration: CAL_DONE falls 2 to 3 reference cycles later and
+rises again 191 cycles (3.8 us) after the request. The datasheet gives the
+pins, the calibration sequence, the recalibration handshake, the model and
+its long records.
 
 ## Commands
 
@@ -106,6 +114,8 @@ signed off; `SIGNOFF OPEN` means that every failure stands in
 | `make run` | the main job: builds the logic, runs the whole circuit at typical (reset, calibration with the logic acting, then the code sweep) and prints the delay against code |
 | `make test` | the tests: pytest on the measurement code, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | builds the GDS of the code DAC and of the four starved cells in `build/layout/`, which `make run` and `make test` also do |
+| `make records` | outside CI: runs the model bench at five corners and the mismatch runs at tt, then rewrites the model's long records (`doc/records.rst`) and the logic testbench's parameter sets (`tb/params/`) |
+| `make datasheet` | rewrites the datasheet's characteristics and plots from a sign-off run and a run of the model bench |
 
 Both install the Python packages of `requirements.txt` first. `.ci/run`
 calls `make test`.
@@ -116,7 +126,9 @@ calls `make test`.
 |---|---|
 | `spice/` | one hand-written subcircuit per block, the analog core and the top |
 | `layout/` | the layout scripts of the code DAC and the four starved cells (KLayout, the kit's PCells) and their pictures' scripts |
-| `rtl/`, `tb/` | the calibration logic, its d_cosim wrapper and its RTL testbenches |
+| `rtl/`, `tb/` | the calibration logic, its d_cosim wrapper, its RTL testbenches and their model parameter sets |
+| `model/` | the real-number model of the analog core, its code sweep and its records testbench |
+| `records/` | the code DAC mismatch configuration that only `make records` runs |
 | `benches/` | ngspice testbenches |
 | `rangegate/` | measurement code that the benches call (Python) |
 | `flow/` | the stock OpenROAD flow set-up for the logic |
