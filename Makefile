@@ -33,22 +33,39 @@ $(RTL_BUILD):
 $(RTL_BUILD)/rangegate_logic.vvp: rtl/rangegate_cal_cosim.sv rtl/rangegate_cal.sv | $(RTL_BUILD)
 	$(IVERILOG) -s rangegate_cal_cosim -o $@ $^
 
-$(RTL_BUILD)/rangegate_cal_tb.vvp: rtl/rangegate_cal.sv tb/rangegate_cal_tb.sv | $(RTL_BUILD)
+$(RTL_BUILD)/rangegate_cal_tb.vvp: rtl/rangegate_cal.sv model/rangegate_model.sv tb/rangegate_cal_tb.sv | $(RTL_BUILD)
 	$(IVERILOG) -s rangegate_cal_tb -o $@ $^
 
 $(RTL_BUILD)/rangegate_cal_reset_tb.vvp: rtl/rangegate_cal.sv tb/rangegate_cal_reset_tb.sv | $(RTL_BUILD)
 	$(IVERILOG) -s rangegate_cal_reset_tb -o $@ $^
 
-# The figures carry pass or fail; a crash or a missing figure line fails.
+# One run per model parameter set and per request level. Each run's figure
+# line becomes a note and the sum is printed once, only when every run
+# exited cleanly and printed its line.
+LOGIC_PARAMS_DIR ?= tb/params
+LOGIC_PARAMS     := tt ss_cold ss_hot ff_cold ff_hot mismatch_low mismatch_high
+
 logic-bench: $(RTL_BUILD)/rangegate_cal_tb.vvp
-	@$(VVP) $< > $(RTL_BUILD)/rangegate_cal_tb.log; status=$$?; \
-	cat $(RTL_BUILD)/rangegate_cal_tb.log; \
-	test $$status -eq 0 && grep -q '^failures = [0-9][0-9]*$$' $(RTL_BUILD)/rangegate_cal_tb.log
+	@status=0; total=0; \
+	for set in $(LOGIC_PARAMS); do \
+	  log=$(RTL_BUILD)/rangegate_cal_tb_$$set.log; \
+	  $(VVP) $< +params=$(LOGIC_PARAMS_DIR)/$$set.params > $$log 2>&1 || status=1; \
+	  count=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $$log); \
+	  echo "== $$set"; sed 's/^failures = /note: failures at '$$set' /' $$log; \
+	  if test -n "$$count"; then total=$$((total + count)); else status=1; fi; \
+	done; \
+	test $$status -eq 0 && echo "failures = $$total"
 
 logic-reset: $(RTL_BUILD)/rangegate_cal_reset_tb.vvp
-	@$(VVP) $< > $(RTL_BUILD)/rangegate_cal_reset_tb.log; status=$$?; \
-	cat $(RTL_BUILD)/rangegate_cal_reset_tb.log; \
-	test $$status -eq 0 && grep -q '^unknown_outputs = [0-9][0-9]*$$' $(RTL_BUILD)/rangegate_cal_reset_tb.log
+	@status=0; total=0; \
+	for level in 0 1; do \
+	  log=$(RTL_BUILD)/rangegate_cal_reset_tb_$$level.log; \
+	  $(VVP) $< +cal_req=$$level > $$log 2>&1 || status=1; \
+	  count=$$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$$/\1/p' $$log); \
+	  echo "== cal_req $$level"; sed 's/^unknown_outputs = /note: unknown outputs with cal_req '$$level' /' $$log; \
+	  if test -n "$$count"; then total=$$((total + count)); else status=1; fi; \
+	done; \
+	test $$status -eq 0 && echo "unknown_outputs = $$total"
 
 logic: logic-bench logic-reset
 

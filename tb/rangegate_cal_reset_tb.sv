@@ -13,6 +13,7 @@ module rangegate_cal_reset_tb;
     logic       clk_ref   = 1'b0;
     logic       clk_run   = 1'b0;
     logic       rst_n     = 1'bx;
+    logic       cal_req   = 1'b0;
     logic       ring_clk  = 1'bz;
     logic [4:0] code_in   = 5'bx;
     wire  [5:0] trim;
@@ -23,11 +24,13 @@ module rangegate_cal_reset_tb;
     bit  watching        = 1'b0;
     int  unknown_outputs = 0;
     int  samples         = 0;
+    int  request_level;
+    int  completions     = 0;
 
     rangegate_cal dut (
         .clk_ref  (clk_ref),
         .rst_n    (rst_n),
-        .cal_req  (1'b0),
+        .cal_req  (cal_req),
         .ring_clk (ring_clk),
         .code_in  (code_in),
         .trim     (trim),
@@ -81,6 +84,9 @@ module rangegate_cal_reset_tb;
         if (watching)
             #1 sample("reference edge");
 
+    always @(posedge cal_done)
+        completions++;
+
     always @(ring_clk)
         if (watching)
             #0.1 sample("ring edge");
@@ -90,6 +96,11 @@ module rangegate_cal_reset_tb;
     // ------------------------------------------------------------
 
     initial begin
+        if (!$value$plusargs("cal_req=%d", request_level) || request_level < 0 || request_level > 1)
+            $fatal(1, "rangegate_cal_reset_tb: no +cal_req=0 or +cal_req=1");
+        cal_req = request_level[0];
+        $display("note: cal_req held at %0d through reset", request_level);
+
         // Reset asserted with the reference clock stopped
         #5 rst_n = 1'b0;
         #0.1 watching = 1'b1;
@@ -122,7 +133,15 @@ module rangegate_cal_reset_tb;
         end
         repeat (5) @(posedge clk_ref);
 
-        $display("note: %0d samples", samples);
+        // A held request is lowered and raised again for one recalibration
+        if (cal_req) begin
+            #3 cal_req = 1'b0;
+            repeat (3) @(posedge clk_ref);
+            #5 cal_req = 1'b1;
+            repeat (200) @(posedge clk_ref);
+        end
+
+        $display("note: %0d samples, %0d rises of cal_done", samples, completions);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end

@@ -1,43 +1,52 @@
 // ----------------------------------------------------------------
 // rangegate_cal_tb.sv
-// Self-checking bench of the trim search
+// Trim search around the real-number model
 // ----------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
 module rangegate_cal_tb;
 
-    localparam int  TARGET       = 242;
-    localparam real REF_PERIOD   = 20.0;
-    localparam real WINDOW_NS    = 20 * REF_PERIOD;
-    localparam int  DONE_CYCLE   = 182;
-    localparam int  RELEASE_LEAD = 6;
+    localparam int  TARGET        = 242;
+    localparam real REF_PERIOD    = 20.0;
+    localparam real WINDOW_NS     = 20 * REF_PERIOD;
+    localparam int  DONE_CYCLE    = 182;
+    localparam int  RELEASE_LEAD  = 6;
+    localparam int  ACK_LIMIT     = 4;
+    localparam int  RECAL_CYCLES  = 191;
+    localparam int  QUIET_CYCLES  = 250;
+    localparam real CHARGE_STEP   = 1.05;
 
     logic       clk_ref  = 1'b0;
     logic       rst_n    = 1'bx;
-    logic       ring_clk = 1'b0;
+    logic       cal_req  = 1'b0;
     logic [4:0] code_in  = 5'd0;
+    wire        ring_clk;
     wire  [5:0] trim;
     wire        ring_en;
     wire  [4:0] dac_code;
     wire        cal_done;
 
-    int  seed          = 20261;
-    int  failures      = 0;
-    int  count_checks  = 0;
-    int  exact_results = 0;
-    real ring_scale    = 1.0;
-    real fixed_period  = 0.0;
-    real ring_start_ns = 0.5;
-    int  interrupt_list[7] = '{1, 5, 20, 40, 176, 181, 200};
-    real period_list[6] = '{2.2, 2.71, 3.1, 3.2, 3.333, 4.5};
+    int    seed          = 20261;
+    int    failures      = 0;
+    int    count_checks  = 0;
+    int    searches      = 0;
+    int    exact_results = 0;
+    int    acknowledges  = 0;
+    real   done_rise_ns  = 0.0;
+    real   done_fall_ns  = 0.0;
+    real   shortest_done = 1.0e9;
+    real   nominal_scale;
+    real   nominal_charge;
+    string params_file;
+    int    interrupt_list[7] = '{1, 5, 20, 40, 176, 181, 200};
 
     rangegate_cal #(
         .TARGET_COUNT (TARGET)
     ) dut (
         .clk_ref  (clk_ref),
         .rst_n    (rst_n),
-        .cal_req  (1'b0),
+        .cal_req  (cal_req),
         .ring_clk (ring_clk),
         .code_in  (code_in),
         .trim     (trim),
@@ -46,32 +55,16 @@ module rangegate_cal_tb;
         .cal_done (cal_done)
     );
 
+    rangegate_model model (
+        .trig     (1'b1),
+        .trim     (trim),
+        .code     (dac_code),
+        .ring_en  (ring_en),
+        .out      (),
+        .ring_clk (ring_clk)
+    );
+
     always #(REF_PERIOD / 2.0) clk_ref = ~clk_ref;
-
-    // ------------------------------------------------------------
-    // Behavioural replica ring
-    // ------------------------------------------------------------
-
-    // Round the half period to the 1 ps time step so that the checks below
-    // see the period that the ring really runs at.
-    function automatic real ring_period(input logic [5:0] trim_code);
-        real period;
-        if (fixed_period > 0.0)
-            period = fixed_period;
-        else
-            period = 3.6 * ring_scale * 105.26 / (105.26 + real'(trim_code));
-        return 2.0 * $rtoi(period * 500.0 + 0.5) / 1000.0;
-    endfunction
-
-    always begin
-        @(posedge ring_en);
-        #(ring_start_ns);
-        while (ring_en) begin
-            #(ring_period(trim) / 2.0);
-            ring_clk = ~ring_clk;
-        end
-        ring_clk = 1'b0;
-    end
 
     // ------------------------------------------------------------
     // Checks
@@ -84,18 +77,32 @@ module rangegate_cal_tb;
         end
     endtask
 
-    function automatic real ideal_count(input int trim_code);
-        return 2.0 * WINDOW_NS / ring_period(6'(trim_code));
+    // A fall of cal_done with rst_n high is the acknowledge of a request
+    always @(posedge cal_done)
+        done_rise_ns = $realtime;
+
+    always @(negedge cal_done)
+        if (rst_n === 1'b1) begin
+            acknowledges++;
+            done_fall_ns = $realtime;
+            if (done_fall_ns - done_rise_ns < shortest_done)
+                shortest_done = done_fall_ns - done_rise_ns;
+            check(done_fall_ns - done_rise_ns > 3.0 * REF_PERIOD - 1.0,
+                  $sformatf("cal_done high for only %.1f ns", done_fall_ns - done_rise_ns));
+        end
+
+    // ------------------------------------------------------------
+    // Delay law of the model
+    // ------------------------------------------------------------
+
+    // The law is read from the model instance, so a hierarchical change of
+    // its parameters moves the expected trim too.
+    function automatic real ring_period(input int trim_code);
+        return model.ring_scale * model.delay_ns(5'd0, 6'(trim_code)) + model.overhead_ns;
     endfunction
 
-    // The search may settle one code either side of the ideal answer only
-    // where the ideal count there lies within one count of the target.
-    function automatic bit trim_acceptable(input int result);
-        bit below;
-        bit above;
-        below = (result == 0)  || (ideal_count(result) < TARGET + 1.0);
-        above = (result == 63) || (ideal_count(result + 1) > TARGET - 1.0);
-        return below && above;
+    function automatic real ideal_count(input int trim_code);
+        return 2.0 * WINDOW_NS / ring_period(trim_code);
     endfunction
 
     function automatic int ideal_trim();
@@ -107,56 +114,92 @@ module rangegate_cal_tb;
         return best;
     endfunction
 
+    // One code either side of the ideal answer is allowed only where the
+    // ideal count there lies within the one edge of window phase.
+    function automatic bit trim_acceptable(input int result);
+        bit below;
+        bit above;
+        if (ideal_count(63) <= TARGET)
+            return result == 63;
+        if (ideal_count(0) >= TARGET + 1.0)
+            return result == 0;
+        below = (result == 0)  || (ideal_count(result) < TARGET + 1.0);
+        above = (result == 63) || (ideal_count(result + 1) > TARGET - 1.0);
+        return below && above;
+    endfunction
+
+    task automatic check_trim(input string label);
+        int expected;
+        expected = ideal_trim();
+        searches++;
+        if (trim == 6'(expected))
+            exact_results++;
+        check(trim_acceptable(trim),
+              $sformatf("%s: trim %0d, ideal %0d, counts %.2f and %.2f", label, trim, expected,
+                        ideal_count(expected), ideal_count(expected < 63 ? expected + 1 : 63)));
+    endtask
+
     // ------------------------------------------------------------
-    // One calibration from reset
+    // One calibration, from reset or from a request
     // ------------------------------------------------------------
 
-    task automatic calibrate(input real release_offset, input bit check_result);
+    // Edges are counted from the release of rst_n, or from the rise of
+    // cal_req, which the caller must set just before the call.
+    task automatic observe(input bit from_request, output int ack_edge, output int done_edge);
         int         edges;
         int         ring_on_edge;
         int         ring_off_edge;
-        int         done_edge;
-        logic [5:0] window_trim;
+        bit         running;
         logic [4:0] code_before;
-        logic [5:0] model_trim;
-        int         model_bit;
-        int         expected;
+        logic [5:0] window_trim;
+        logic [5:0] shadow_trim;
+        int         shadow_bit;
+        real        start_ns;
+        real        ack_ns;
+        real        rise_ns;
 
-        rst_n = 1'b0;
-        #0.2;
-        check(trim == 6'b100000 && dac_code == 5'd0 && !cal_done && !ring_en,
-              "reset not asserted at once");
-        code_in = 5'($urandom(seed));
-        repeat (3) @(posedge clk_ref);
-        #(release_offset);
-        rst_n = 1'b1;
-
+        start_ns      = $realtime;
         edges         = 0;
+        ack_edge      = from_request ? -1 : 0;
+        done_edge     = -1;
         ring_on_edge  = -1;
         ring_off_edge = -1;
-        done_edge     = -1;
-        model_trim    = 6'b100000;
-        model_bit     = 5;
+        shadow_trim   = 6'b100000;
+        shadow_bit    = 5;
         while (done_edge < 0 && edges < 400) begin
             code_before = code_in;
             @(posedge clk_ref);
             edges++;
             #1;
+            if (ack_edge < 0 && !cal_done) begin
+                ack_edge = edges;
+                ack_ns   = $realtime - 1.0 - start_ns;
+            end
+            running = (ack_edge >= 0);
+
             if (ring_en && ring_on_edge < 0)
                 ring_on_edge = edges;
             if (!ring_en && ring_on_edge >= 0 && ring_off_edge < 0)
                 ring_off_edge = edges;
-            if (cal_done) begin
+            if (ring_off_edge >= 0)
+                check(!ring_en, "ring_en rose again before cal_done");
+
+            if (!running) begin
+                check(cal_done && !ring_en && dac_code == code_before,
+                      "done state lost before the acknowledge");
+            end else if (cal_done) begin
                 done_edge = edges;
+                rise_ns   = $realtime - 1.0 - start_ns;
                 check(dac_code == code_before, "dac_code wrong at cal_done");
-            end else
+            end else begin
                 check(dac_code == 5'd0, "dac_code not 0 during calibration");
-            if (edges <= 30)
-                check(trim == 6'b100000, "first trial is not 100000");
+                if (dut.state == dut.START || (dut.state == dut.SEARCH && dut.bit_index == 3'd5))
+                    check(trim == 6'b100000, "first trial is not 100000");
+            end
             code_in = 5'($urandom(seed));
 
             // Read the sum late in the decision cycle, as the search does
-            if (dut.state == dut.SEARCH && dut.step == 5'd28) begin
+            if (running && dut.state == dut.SEARCH && dut.step == 5'd28) begin
                 window_trim = trim;
                 #(REF_PERIOD - 3.0);
                 count_checks++;
@@ -166,34 +209,63 @@ module rangegate_cal_tb;
                                 dut.period_count, ideal_count(window_trim),
                                 ring_period(window_trim)));
 
-                // Own successive approximation on the same counts
                 if (dut.period_count > TARGET)
-                    model_trim[model_bit] = 1'b0;
-                if (model_bit > 0)
-                    model_trim[model_bit - 1] = 1'b1;
-                model_bit--;
+                    shadow_trim[shadow_bit] = 1'b0;
+                if (shadow_bit > 0)
+                    shadow_trim[shadow_bit - 1] = 1'b1;
+                shadow_bit--;
             end
         end
 
-        check(done_edge == DONE_CYCLE,
-              $sformatf("cal_done at cycle %0d", done_edge));
-        check(ring_on_edge == 2, $sformatf("ring_en set at cycle %0d", ring_on_edge));
-        check(ring_off_edge == DONE_CYCLE - RELEASE_LEAD,
-              $sformatf("ring_en cleared at cycle %0d", ring_off_edge));
+        check(done_edge > 0, "cal_done never rose");
         check(!ring_en, "ring_en high at cal_done");
-        check(trim == model_trim,
-              $sformatf("trim %0d against %0d from the same counts", trim, model_trim));
-
-        if (check_result) begin
-            expected = ideal_trim();
-            if (trim == 6'(expected))
-                exact_results++;
-            check(trim_acceptable(trim),
-                  $sformatf("trim %0d, ideal %0d, scale %.3f", trim, expected, ring_scale));
+        check(trim == shadow_trim,
+              $sformatf("trim %0d against %0d from the same counts", trim, shadow_trim));
+        // Times from the request, whose phase moves them by up to one cycle
+        if (from_request) begin
+            check(ack_edge > 0 && ack_ns <= ACK_LIMIT * REF_PERIOD,
+                  $sformatf("acknowledge %.1f ns after the request", ack_ns));
+            check(rise_ns >= (RECAL_CYCLES - 1) * REF_PERIOD && rise_ns <= RECAL_CYCLES * REF_PERIOD,
+                  $sformatf("cal_done %.1f ns after the request", rise_ns));
+            check(ring_on_edge == ack_edge,
+                  $sformatf("ring_en set at cycle %0d, acknowledge at %0d", ring_on_edge, ack_edge));
+        end else begin
+            check(done_edge == DONE_CYCLE, $sformatf("cal_done at cycle %0d", done_edge));
+            check(ring_on_edge == 2, $sformatf("ring_en set at cycle %0d", ring_on_edge));
         end
+        check(ring_off_edge == done_edge - RELEASE_LEAD,
+              $sformatf("ring_en cleared at cycle %0d, cal_done at %0d", ring_off_edge, done_edge));
+    endtask
 
-        // Code follows the input one cycle later
-        repeat (12) begin
+    task automatic start_reset(input real release_offset);
+        rst_n = 1'b0;
+        #0.2;
+        check(trim == 6'b100000 && dac_code == 5'd0 && !cal_done && !ring_en,
+              "reset not asserted at once");
+        code_in = 5'($urandom(seed));
+        repeat (3) @(posedge clk_ref);
+        #(release_offset);
+        rst_n = 1'b1;
+    endtask
+
+    task automatic calibrate(input real release_offset);
+        int ack_edge;
+        int done_edge;
+        start_reset(release_offset);
+        observe(1'b0, ack_edge, done_edge);
+    endtask
+
+    // Raise cal_req at a phase of the reference cycle and follow the rerun
+    task automatic recalibrate(input real phase, output int ack_edge, output int done_edge);
+        @(posedge clk_ref);
+        #(phase);
+        cal_req = 1'b1;
+        observe(1'b1, ack_edge, done_edge);
+    endtask
+
+    task automatic follow_code(input int cycles);
+        logic [4:0] code_before;
+        repeat (cycles) begin
             code_before = code_in;
             @(posedge clk_ref);
             #1;
@@ -203,30 +275,82 @@ module rangegate_cal_tb;
         end
     endtask
 
+    // No acknowledge and no ring for a while, with cal_done held
+    task automatic expect_quiet(input int cycles, input string label);
+        int acknowledged;
+        acknowledged = acknowledges;
+        repeat (cycles) begin
+            @(posedge clk_ref);
+            #1;
+            check(cal_done && !ring_en, $sformatf("%s: done state lost", label));
+        end
+        check(acknowledges == acknowledged, $sformatf("%s: request taken", label));
+    endtask
+
+    task automatic lower_request(input int cycles);
+        @(posedge clk_ref);
+        #3;
+        cal_req = 1'b0;
+        repeat (cycles) @(posedge clk_ref);
+    endtask
+
     // ------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------
 
     initial begin
+        int  ack_edge;
+        int  done_edge;
+        int  acknowledged;
+        int  ack_shortest;
+        int  ack_longest;
+        int  done_shortest;
+        int  done_longest;
+        int  taken;
+        int  trim_before;
+        real fast_scale;
+        real slow_scale;
+        real raise_ns;
+        real release_ns;
+        real done_ns;
 
-        // Search over process scales, from too fast at trim 0 to too slow at 63
-        fixed_period = 0.0;
-        for (int run = 0; run < 24; run++) begin
-            ring_scale    = 0.85 + 0.026 * run;
-            ring_start_ns = 0.1 + 0.37 * (run % 7);
-            calibrate(1.0 + 0.77 * run, 1'b1);
+        if (!$value$plusargs("params=%s", params_file))
+            $fatal(1, "rangegate_cal_tb: no +params=FILE");
+
+        // Parameters are read at time 0
+        #1;
+        nominal_scale  = model.ring_scale;
+        nominal_charge = model.charge_fc;
+        $display("note: %s, ring period %.4f ns at trim 0 and %.4f ns at trim 63, ideal trim %0d",
+                 params_file, ring_period(0), ring_period(63), ideal_trim());
+
+        // ---------------------------------------------------- reset calibration
+        calibrate(3.0);
+        check_trim("reset");
+        follow_code(12);
+
+        // ---------------------------------------------------- ring scale sweep
+        // Spreads the bracket and the window phase over the set's own law
+        for (int run = 0; run < 16; run++) begin
+            model.ring_scale = nominal_scale * (0.94 + 0.008 * run);
+            calibrate(1.0 + 1.13 * run);
+            check_trim($sformatf("scale %.3f", model.ring_scale));
         end
 
-        ring_scale = 0.80;
-        calibrate(7.0, 1'b1);
+        // ---------------------------------------------------- target outside the trim range
+        fast_scale = 0.98 * (2.0 * WINDOW_NS / (TARGET + 2) - model.overhead_ns) /
+                     model.delay_ns(5'd0, 6'd0);
+        slow_scale = 1.02 * (2.0 * WINDOW_NS / (TARGET - 2) - model.overhead_ns) /
+                     model.delay_ns(5'd0, 6'd63);
+        model.ring_scale = fast_scale;
+        calibrate(7.0);
         check(trim == 6'd0, "fast ring does not end at trim 0");
-        ring_scale = 1.60;
-        calibrate(13.0, 1'b1);
+        model.ring_scale = slow_scale;
+        calibrate(13.0);
         check(trim == 6'd63, "slow ring does not end at trim 63");
+        model.ring_scale = nominal_scale;
 
-        // Reset pulses shorter than a cycle during every phase
-        fixed_period = 0.0;
-        ring_scale   = 1.0;
+        // ---------------------------------------------------- short resets
         foreach (interrupt_list[i]) begin
             rst_n = 1'b0;
             repeat (2) @(posedge clk_ref);
@@ -237,20 +361,138 @@ module rangegate_cal_tb;
             #0.5;
             check(trim == 6'b100000 && dac_code == 5'd0 && !cal_done && !ring_en,
                   $sformatf("short reset after %0d cycles", interrupt_list[i]));
-            calibrate(5.0, 1'b1);
+            calibrate(5.0);
+            check_trim("after a short reset");
         end
 
-        // Known periods at several window phases
-        foreach (period_list[i]) begin
-            fixed_period = period_list[i];
-            for (int phase = 0; phase < 8; phase++) begin
-                ring_start_ns = 0.1 + fixed_period * phase / 8.0;
-                calibrate(2.0 + 2.0 * phase, 1'b0);
+        // ---------------------------------------------------- recalibration after a temperature step
+        ack_shortest  = 1000;
+        ack_longest   = 0;
+        done_shortest = 1000;
+        done_longest  = 0;
+        calibrate(5.0);
+        check_trim("before the charge step");
+        follow_code(10);
+        model.charge_fc = nominal_charge * CHARGE_STEP;
+        for (int phase = 0; phase < 4; phase++) begin
+            trim_before = trim;
+            recalibrate(2.0 + 4.5 * phase, ack_edge, done_edge);
+            check_trim($sformatf("recalibration at phase %0d", phase));
+            if (phase == 0)
+                $display("note: trim %0d before and %0d after the charge step of %.0f%%, ideal %0d",
+                         trim_before, trim, 100.0 * (CHARGE_STEP - 1.0), ideal_trim());
+            ack_shortest  = ack_edge < ack_shortest ? ack_edge : ack_shortest;
+            ack_longest   = ack_edge > ack_longest ? ack_edge : ack_longest;
+            done_shortest = done_edge < done_shortest ? done_edge : done_shortest;
+            done_longest  = done_edge > done_longest ? done_edge : done_longest;
+
+            // A held request gives one recalibration
+            follow_code(6);
+            expect_quiet(QUIET_CYCLES, "held request");
+            lower_request(2);
+            model.charge_fc = (phase % 2) ? nominal_charge * CHARGE_STEP : nominal_charge;
+        end
+        $display("note: acknowledge %0d to %0d cycles and cal_done %0d to %0d cycles after the request",
+                 ack_shortest, ack_longest, done_shortest, done_longest);
+        model.charge_fc = nominal_charge;
+
+        // ---------------------------------------------------- request during a recalibration
+        @(posedge clk_ref);
+        #9 cal_req = 1'b1;
+        fork
+            observe(1'b1, ack_edge, done_edge);
+            begin
+                wait (cal_done === 1'b0);
+                lower_request(2);
+                repeat (60) @(posedge clk_ref);
+                #4 cal_req = 1'b1;
             end
-        end
+        join
+        check_trim("request during recalibration");
+        expect_quiet(QUIET_CYCLES, "request during recalibration");
+        lower_request(2);
 
-        $display("note: %0d window counts checked, %0d searches on the ideal code",
-                 count_checks, exact_results);
+        // ---------------------------------------------------- request held from cycle 100 of reset
+        start_reset(4.0);
+        fork
+            observe(1'b0, ack_edge, done_edge);
+            begin
+                repeat (100) @(posedge clk_ref);
+                #6 cal_req = 1'b1;
+            end
+        join
+        check_trim("request held from reset");
+        expect_quiet(QUIET_CYCLES, "request held from reset");
+        lower_request(2);
+        recalibrate(11.0, ack_edge, done_edge);
+        check_trim("request raised again");
+        lower_request(2);
+
+        // ---------------------------------------------------- request around the rise of cal_done
+        // Rises from 4 cycles before to 2 cycles after, in 5 ns steps. A
+        // rise on the very edge of cal_done may go either way.
+        taken = 0;
+        for (int offset = -16; offset <= 8; offset++) begin
+            @(posedge clk_ref);
+            release_ns = $realtime + 3.0 * REF_PERIOD + 5.0;
+            done_ns    = release_ns - 5.0 + DONE_CYCLE * REF_PERIOD;
+            raise_ns   = done_ns + 5.0 * offset;
+            acknowledged = acknowledges;
+            start_reset(5.0);
+            fork
+                observe(1'b0, ack_edge, done_edge);
+                begin
+                    #(raise_ns - $realtime);
+                    cal_req = 1'b1;
+                end
+            join
+            check(done_rise_ns > done_ns - 0.01 && done_rise_ns < done_ns + 0.01,
+                  $sformatf("cal_done rose at %.3f ns, not at %.3f ns", done_rise_ns, done_ns));
+            wait (cal_req === 1'b1);
+            repeat (ACK_LIMIT + 2) @(posedge clk_ref);
+            #1;
+            if (acknowledges == acknowledged) begin
+                check(offset <= 0, $sformatf("request %0d ns after cal_done not taken", 5 * offset));
+                expect_quiet(QUIET_CYCLES, "request before cal_done");
+            end else begin
+                taken++;
+                check(offset >= 0, $sformatf("request %0d ns before cal_done taken", -5 * offset));
+                check(acknowledges == acknowledged + 1, "request taken twice");
+                check(done_fall_ns - raise_ns <= ACK_LIMIT * REF_PERIOD,
+                      $sformatf("acknowledge %.1f ns after the request", done_fall_ns - raise_ns));
+                wait (cal_done === 1'b1);
+                check(done_rise_ns - raise_ns >= (RECAL_CYCLES - 1) * REF_PERIOD - 0.01 &&
+                      done_rise_ns - raise_ns <= RECAL_CYCLES * REF_PERIOD + 0.01,
+                      $sformatf("cal_done %.1f ns after the request", done_rise_ns - raise_ns));
+                #1;
+                check_trim("request after cal_done");
+                expect_quiet(QUIET_CYCLES, "request after cal_done");
+            end
+            lower_request(2);
+        end
+        $display("note: %0d of 25 requests from 80 ns before to 40 ns after cal_done taken",
+                 taken);
+        $display("note: shortest cal_done before an acknowledge %.0f cycles",
+                 shortest_done / REF_PERIOD);
+
+        // ---------------------------------------------------- reset during a recalibration
+        // The request is held through reset and must not start a second run.
+        @(posedge clk_ref);
+        #5 cal_req = 1'b1;
+        repeat (50) @(posedge clk_ref);
+        #1;
+        check(!cal_done && ring_en, "no recalibration under way");
+        #6 rst_n = 1'b0;
+        #0.5;
+        check(trim == 6'b100000 && dac_code == 5'd0 && !cal_done && !ring_en,
+              "reset during recalibration");
+        calibrate(5.0);
+        check_trim("after reset during recalibration");
+        expect_quiet(QUIET_CYCLES, "request held through reset");
+        lower_request(2);
+
+        $display("note: %0d window counts checked, %0d of %0d searches on the ideal code",
+                 count_checks, exact_results, searches);
         $display("failures = %0d", failures);
         $finish;
     end
