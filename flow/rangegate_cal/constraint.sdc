@@ -7,9 +7,9 @@ current_design rangegate_cal
 
 # ---------------------------------------------------------------- clocks
 create_clock -name clk_ref  -period 20.0 [get_ports clk_ref]
-# The fastest ring the search can reach is trim 63 at ff_hot, 2.105 ns from
-# the model's law with the ff_hot parameters (delay 1.859 ns at code 0 plus
-# overhead 0.246 ns). ring_clk is set 10% below it to cover four sigma of
+# The fastest ring the search can reach is trim 63 at ff_hot, 2.145 ns from
+# the model's law with the ff_hot parameters (delay 1.899 ns at code 0 plus
+# overhead 0.246 ns). ring_clk is set 11% below it to cover four sigma of
 # the 1.2% delay mismatch and the model's 3% agreement limit.
 create_clock -name ring_clk -period 1.9  [get_ports ring_clk]
 
