@@ -110,19 +110,37 @@ inside a count window can move the count.
 
 A rising edge on CAL_REQ starts a new calibration once CAL_DONE has been high
 for two reference cycles. CAL_REQ passes through a two-flip-flop
-synchroniser, so CAL_DONE falls 2 to 3 cycles after CAL_REQ rises, and that
+synchroniser, so CAL_DONE falls about 3 cycles after CAL_REQ rises, and that
 fall is the acknowledge. The trim then returns to 100000, DAC_CODE returns to
 0 and the ring starts. The logic waits 8 cycles for the bias line to settle
 from the user's code, and then runs the search and release of the reset
-calibration. CAL_DONE rises again 191 reference cycles (3.8 us) after the
-rise of CAL_REQ, give or take the one cycle of the synchroniser.
+calibration.
 
 The handshake is as follows. CAL_REQ may rise only while CAL_DONE is high,
-and must then stay high for at least two reference cycles. A request raised
-while a calibration runs, or within two cycles of the rise of CAL_DONE, is
-ignored, and a request held high starts one calibration only. Where no
-acknowledge follows, CAL_REQ must be low for two cycles before it is raised
-again.
+and must then stay high for at least two reference cycles. A request that
+rises before CAL_DONE has risen, during a calibration or just ahead of its
+end, is ignored, and a request held high starts one calibration only.
+CAL_DONE, once high, stays high for at least three cycles. Where no
+acknowledge follows within 4 cycles, CAL_REQ must be low for two cycles
+before it is raised again.
+
+The recalibration runs as below, in reference cycles from the rise of
+CAL_REQ. The phase of the request against CLK_REF moves every event by up to
+one cycle.
+
+===== ======================================================================
+Cycle Event
+===== ======================================================================
+0     CAL_REQ rises
+3     CAL_DONE falls, the ring starts, the trim returns to 100000, DAC_CODE 0
+11    the search starts, after 8 cycles in which the bias line settles
+185   the ring stops
+191   CAL_DONE rises and DAC_CODE follows CODE_IN again
+===== ======================================================================
+
+The IP is unavailable for 191 cycles (3.82 us), and the first valid trigger
+may come 75 ns after CAL_DONE rises, about 3.9 us after the request. A low
+RST_N during a recalibration stops it and starts the reset calibration.
 
 During a recalibration the chain still delays TRIG, but at code 0 and the
 trim under trial, while the bias line moves from the user's code. The delay
@@ -341,19 +359,20 @@ netlist in every deck of ``signoff/rangegate.toml``.
 ===============
 
 Every row of the specification has a testbench in ``signoff/rangegate.toml``
-and is run at the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) by
-``signoff run``. The rows that are not met, and the parts not built yet,
-stand in ``signoff/pending`` with their best figure. The figures of section 4
-come from the first build's run, before any block was drawn, so every one of
-them is on the schematic with estimated wire loads between blocks. Since then
-the code DAC and the four starved cells are drawn, and every deck of
-``signoff/rangegate.toml`` simulates their extracted netlists.
+and runs at the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) in
+``signoff run``, with the rows that the specification names at fewer
+corners. Every testbench that includes the core simulates the drawn starved
+cells and code DAC from their extracted layouts, and every other block from
+its schematic with estimated wire loads. The whole-circuit testbench runs
+reset, calibration with the logic acting through d_cosim in Icarus, behind
+the kit's standard-cell buffers at transistor level, and a sweep of all 32
+codes. The drawn blocks have configurations of their own with DRC, LVS and
+their own rows (sections 7 and 8). The crossings outside the five corners
+are in the crossings document.
 
-The table below gives the whole-circuit testbench at the five corners, one
-``signoff sim`` run a corner at 96eb5b3, with the extracted starved cells and
-code DAC and the VSTARVE diode of design note 32. The calibrated trim is
-chosen by the logic in each run. The CI run at 74c755e (clean clone) gave
-the same figures.
+The whole-circuit testbench gave the figures below at the five corners
+(|run|, extracted core). The calibrated trim is chosen by the logic in each
+run.
 
 ========= ============ ============= ============= ==================
 Corner    cal cycles   code 0 (ns)   code 31 (ns)  smallest fall (ps)
@@ -367,13 +386,30 @@ ff_hot    181.36       3.072         0.953         18.50
 
 Code 0 meets its limits of 2.85 to 3.15 ns at every corner. Code 31 misses
 its upper limit of 1.10 ns at ss_cold and ss_hot (design notes 10 and 26).
-The testbench runs at reltol = 1e-3. A run at ss_cold at 1e-4 gave code 0
-at 2.929 ns and code 31 at 1.205 ns, within 0.2% of the table (signoff sim,
-96eb5b3 with reltol changed in a copy of the deck).
+No trigger lost its output edge. The testbench runs at reltol = 1e-3. A run
+at ss_cold at 1e-4 gave code 0 at 2.929 ns and code 31 at 1.205 ns, within
+0.2% of the table (signoff sim at 96eb5b3 with reltol changed in a copy of
+the deck).
 
-No trigger lost its output edge at any of these corners. The whole circuit
-runs with the calibration logic acting through d_cosim in Icarus, behind the
-kit's standard-cell buffers at transistor level.
+The logic has a self-checking testbench around the real-number model at
+the five corners' parameter sets and at two sets for the extremes of the
+mismatch run. It checks that the search ends on the trim that brackets the
+target, that CAL_DONE rises on its cycle after RING_EN has fallen, that
+DAC_CODE follows CODE_IN afterwards, and the recalibration handshake of
+section 4.2, including a second search after a 5% step of the model's
+charge. A reset test in Icarus fails on any unknown output, with CAL_REQ low
+and high through reset. The stock OpenROAD flow routes the logic and times
+it at the kit's slow and fast corners with a 5% derate, with RING_CLK
+constrained at 1.9 ns, 11% below the fastest ring that the search can reach
+(trim 63 at ff_hot, 2.145 ns from the model).
 
-The crossings outside the five corners are in the crossings document. The
-real-number model is not built.
+Four planted faults are patches that ``signoff run`` applies to a copy. A
+trim DAC segment shorted must fail the trim monotonicity row, a code DAC
+weight of 8 units instead of 16 in both schematic and layout must fail the
+model's agreement row at every corner, two swapped DAC bits in the layout
+must fail LVS in the code DAC's configuration, and a ring counter on the
+wrong edge must fail the logic testbench.
+
+The rows not met and the parts not built stand in ``signoff/pending`` with
+their best figures. At this build they are code 31 at the slow corners, and
+the spread of the ring overhead E, an aim of the project's own.

@@ -95,7 +95,7 @@ at least 4.0 ns and high for at least 2.0 ns, because a rising trigger re-arms
 the chain at once. A trigger may follow a one-code change by 100 ns, and a
 jump across the whole code range needs about 240 ns. TRIG must idle high
 while CAL_DONE is low. A rising CAL_REQ, raised while CAL_DONE is high,
-reruns the calibration: CAL_DONE falls 2 to 3 reference cycles later and
+reruns the calibration: CAL_DONE falls about 3 reference cycles later and
 rises again 191 cycles (3.8 us) after the request. The datasheet gives the
 pins, the calibration sequence, the recalibration handshake, the model and
 its long records.
