@@ -505,3 +505,32 @@ row is met without it, so it was left out.
 The planted fault code_dac_half_msb draws and netlists bit 4 with 8 units.
 The fit then finds a base of 15.9 units and a unit of 1.37 uA, and the model
 errs by 14.9% at code 16 at tt (signoff sim at 4106bef on a patched copy).
+
+36. Recalibration request
+=========================
+
+The calibrated code-0 delay drifts 4 to 7% over a 40 C step without a new
+calibration, so CAL_REQ reruns the search without a reset. Its plan was
+reviewed before it was built (design review Q1 to Q5). The first plan took
+a request in the first cycle of DONE, so a request raised 10 to 30 ns
+before CAL_DONE rose cut CAL_DONE to a one- or two-cycle pulse. A request
+is now taken only once DONE has lasted two cycles, and the logic testbench
+sweeps the request's rise from 80 ns before to 40 ns after CAL_DONE rises
+in 5 ns steps. Every rise before CAL_DONE was ignored and every later one
+taken, and CAL_DONE stayed high for at least three cycles (make logic at
+709885d, seven parameter sets).
+
+On a request the logic spends 8 cycles in START before the first bit's own
+8 settle cycles, because the bias line may have to return from code 31 and
+trim 63 to code 0 and trim 32, a current step of about 5 to 1. The reset
+path keeps its 182 cycles and has no START. A short RST_N pulse taken at
+code 31 would open the first window 200 ns after the code step, so the
+datasheet asks for RST_N low for 8 cycles once the chain has run at a code
+other than 0.
+
+With the request logic in place, the flow at the old RING_CLK constraint of
+1.8 ns gave a setup slack of -0.106 ns at the slow corner on the rise
+counter. The constraint now comes from the model: trim 63 at ff_hot gives
+the fastest ring the search can reach, 2.145 ns, and RING_CLK is set 11%
+below it at 1.9 ns. The flow then gave 0.087 ns of setup slack and
+0.113 ns of hold slack (signoff sim of the flow bench at 709885d).
