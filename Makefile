@@ -77,6 +77,7 @@ layout-plot: $(LAYOUT_BUILD)/code_dac.gds $(LAYOUT_BUILD)/starved_quad.gds
 # ---------------------------------------------------------------- generated stimulus
 stimulus:
 	$(PYTHON) -m rangegate.stimulus > benches/top_stimulus.inc
+	$(PYTHON) -m rangegate.recal_stimulus > benches/recal_stimulus.inc
 
 # ---------------------------------------------------------------- main run
 run: setup rtl layout
