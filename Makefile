@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 BUILD   := build
 
-.PHONY: all setup rtl layout layout-plot logic logic-bench logic-reset logic-flow stimulus run test pytest signoff pending records-sim records datasheet clean
+.PHONY: all setup rtl layout layout-plot logic logic-bench logic-reset logic-flow stimulus run test pytest signoff pending records-sim records datasheet calibration-plot clean
 
 all: rtl layout
 
@@ -160,6 +160,13 @@ DATASHEET_MODEL_RUN ?= signoff sim of the model bench at $(MODEL_COMMIT)
 
 datasheet: setup
 	$(PYTHON) -m rangegate.datasheet "$(DATASHEET_SPEC)" "$(DATASHEET_MODEL)" "$(DATASHEET_RUN)" "$(DATASHEET_MODEL_RUN)"
+
+# trim code and CAL_DONE of the recalibration testbench, from a signoff sim at tt
+CALIBRATION_RUN ?= $(BUILD)/signoff/rangegate.sim.recal/spec/recal/tt
+
+calibration-plot: setup
+	$(PYTHON) -m rangegate.calibration_plot "$(CALIBRATION_RUN)" doc/plots/calibration_trace.png \
+	  "Reset calibration and one recalibration at tt, extracted core"
 
 clean:
 	rm -rf $(BUILD)

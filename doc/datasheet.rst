@@ -145,10 +145,35 @@ RST_N during a recalibration stops it and starts the reset calibration.
 During a recalibration the chain still delays TRIG, but at code 0 and the
 trim under trial, while the bias line moves from the user's code. The delay
 is then anywhere from about 1.0 to 4.4 ns and is not valid from the rise of
-CAL_REQ until 75 ns after CAL_DONE rises again. A falling trigger in the
-first 8 cycles after CAL_DONE falls is settled out before the first window
-opens, but TRIG should idle high for the rest of the recalibration, as at
-reset.
+CAL_REQ until 75 ns after CAL_DONE rises again. TRIG must idle high from the
+ninth cycle after CAL_DONE falls until CAL_DONE rises. A trigger in the
+first 8 cycles leaves at least 8 more cycles, about 3.6 time constants of
+the bias line, before the first window opens.
+
+The recalibration testbench runs the whole circuit at tt (extracted core,
+logic acting): reset calibration, a trigger at code 0, CODE_IN at 31 for
+300 ns with one trigger, a CAL_REQ pulse, one trigger in START, CODE_IN back
+to 0, and a trigger at code 0 after CAL_DONE rises again. Its figures are
+listed below (signoff sim of the recalibration testbench at def0286).
+
+============================================== ==============
+Figure                                         Value
+============================================== ==============
+reset release to CAL_DONE                      181.36 cycles
+code-0 delay after the reset calibration       3.039 ns
+code-31 delay                                  1.064 ns
+CAL_REQ rise to CAL_DONE fall                  2.61 cycles
+CAL_REQ rise to CAL_DONE rise                  190.61 cycles
+delay of the trigger in START (not valid)      1.809 ns
+code-0 delay after the recalibration           3.040 ns
+trim after each calibration                    17 and 17
+============================================== ==============
+
+Both searches took the same decisions (trims 32, 16, 24, 20, 18 and 17).
+The trim code and CAL_DONE of that run are plotted below. The short spikes
+are trim bits that change a few picoseconds apart.
+
+.. image:: plots/calibration_trace.png
 
 4.3 Triggering
 --------------
@@ -397,7 +422,8 @@ mismatch run. It checks that the search ends on the trim that brackets the
 target, that CAL_DONE rises on its cycle after RING_EN has fallen, that
 DAC_CODE follows CODE_IN afterwards, and the recalibration handshake of
 section 4.2, including a second search after a 5% step of the model's
-charge. A reset test in Icarus fails on any unknown output, with CAL_REQ low
+charge. The recalibration is also run once on the whole circuit at tt
+(section 4.2), with its own rows. A reset test in Icarus fails on any unknown output, with CAL_REQ low
 and high through reset. The stock OpenROAD flow routes the logic and times
 it at the kit's slow and fast corners with a 5% derate, with RING_CLK
 constrained at 1.9 ns, 11% below the fastest ring that the search can reach

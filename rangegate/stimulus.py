@@ -32,7 +32,7 @@ class Trigger:
     fall: float
     low: float
     code: int
-    kind: str          # first, sweep, train_long, train_short
+    kind: str          # trigger kind, named by the testbench that fires it
 
 
 # ---------------------------------------------------------------- schedule
