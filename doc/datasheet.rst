@@ -171,7 +171,7 @@ trim after each calibration                    17 and 17
 
 Both searches took the same decisions (trims 32, 16, 24, 20, 18 and 17).
 The trim code and CAL_DONE of that run are plotted below. The short spikes
-are trim bits that change a few picoseconds apart.
+mark decisions where one trim bit has switched and the next not yet.
 
 .. image:: plots/calibration_trace.png
 
