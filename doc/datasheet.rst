@@ -154,7 +154,8 @@ The recalibration testbench runs the whole circuit at tt (extracted core,
 logic acting): reset calibration, a trigger at code 0, CODE_IN at 31 for
 300 ns with one trigger, a CAL_REQ pulse, one trigger in START, CODE_IN back
 to 0, and a trigger at code 0 after CAL_DONE rises again. Its figures are
-listed below (signoff sim of the recalibration testbench at def0286).
+listed below (signoff sim of the recalibration testbench at def0286; the CI
+run at c738ba5 gave the same figures).
 
 ============================================== ==============
 Figure                                         Value
@@ -266,7 +267,7 @@ runs the SystemVerilog model in Icarus at all 32 codes at that trim, and
 compares it with a transistor sweep of the same codes.
 
 The fitted parameters are listed below (signoff sim of the model bench at
-4106bef, extracted core). The files ``tb/params/CORNER.params`` hold them
+4106bef, extracted core; the CI run at c738ba5 fitted the same values). The files ``tb/params/CORNER.params`` hold them
 for the logic testbench.
 
 ========= ======== ======== ======== ====== ====== ======= ========= ======== =====
@@ -328,17 +329,19 @@ zero DRC errors in the kit's deck, an LVS match of 27 devices and 9 ports,
 and an area of 3614 um2. Its testbench sets each of the 32 codes as an
 operating point, with a bench current of 13.5 uA into a VNM diode of eleven
 unit fingers and the VSTARVE diode as load. The figures on the extracted
-netlist are listed below. The non-linearities are in LSB of the average step
-from code 0 to code 31, and the integral one is taken from that line.
+netlist are listed below (signoff run of the code_dac configuration in the
+CI run at c738ba5, with the 26.2 um VSTARVE diode of design note 32 as
+load). The non-linearities are in LSB of the average step from code 0 to
+code 31, and the integral one is taken from that line.
 
 ========= ========= ========= ============ =========== ===========
 Corner    DNL (LSB) INL (LSB) I(31) / I(0) I(0) (uA)   LSB (uA)
 ========= ========= ========= ============ =========== ===========
-tt        0.035     0.246     3.711        14.90       1.303
-ss_cold   0.049     0.293     3.697        13.96       1.215
-ss_hot    0.037     0.291     3.683        14.22       1.231
-ff_cold   0.033     0.211     3.736        15.70       1.386
-ff_hot    0.025     0.205     3.727        15.64       1.376
+tt        0.070     0.122     3.783        14.95       1.342
+ss_cold   0.101     0.147     3.781        14.01       1.257
+ss_hot    0.070     0.153     3.771        14.29       1.277
+ff_cold   0.069     0.095     3.794        15.73       1.418
+ff_hot    0.049     0.100     3.787        15.69       1.410
 ========= ========= ========= ============ =========== ===========
 
 The specification's limit on the DNL is 0.5 LSB at every corner. No mismatch

@@ -452,6 +452,17 @@ minutes each, seven or eight runs at once (signoff sim at 96eb5b3). The
 CI run at 74c755e (clean clone, with design note 34) took 3044 s for
 ``make test``.
 
+The model bench, the recalibration testbench and the planted fault on the
+code DAC came after that run. The CI run at c738ba5 (clean clone) took
+6926 s for ``make test``. The recalibration testbench alone took 59
+minutes at tt. Its rows stand first among the project's own rows, but
+signoff started it only 43 minutes into the run, when the whole-circuit
+testbenches had freed their cores. The three planted faults of the range
+gate's configuration then took 813 s. The run's length is
+therefore set by the whole-circuit testbench, then the recalibration
+testbench, then the faults, one after another. Order within signoff run is
+the tool's own, and it was not changed here.
+
 Other options were tried on the ring testbench cut at 150 ns at tt. KLU and
 Sparse took the same time, and trtol = 20 saved nothing. reltol = 1e-3 took
 53 s against 85 s, but lengthened the chain delay by 1.8% and the period by

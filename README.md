@@ -33,7 +33,7 @@ TRIG (50 ohm) -> in_buffer -> chain cells 1, 2 (starved_quad) -> out_buffer -> O
 The third build has the four starved cells and the code DAC drawn, extracted
 and put back, so every deck of the sign-off simulates their extracted
 netlists, with the bias path, the trim DAC and the buffers on the schematic.
-The table below comes from `bash .ci/run` on a clean clone at 74c755e, where
+The table below comes from `bash .ci/run` on a clean clone at c738ba5, where
 `signoff run` printed SIGNOFF OPEN for the range gate (every failed item is
 listed in `signoff/pending`) and SIGNOFF PASS for the code DAC and the
 starved cells. signoff labels each figure by its least drawn block, so rows
@@ -58,12 +58,17 @@ schematic".
 | mismatch | at most 0.015 | 0.011293 | tt, 30 samples | met |
 | drift_stretch | at most 3 | 5.1464 % | ss_cold | missed (stretch) |
 | supply_current | at most 250 | 243.23 uA | tt | met |
-| model_agreement | at most 3 | not measured | - | pending, model not built |
+| model_agreement | at most 3 | 2.1297 % (0.27 to 0.77 % at the other corners) | ss_cold | met (model against the extracted core) |
 | logic_bench | at most 0 | 0 | - | met |
 | logic_reset | at most 0 | 0 | - | met |
-| flow_setup | at least 0 | 0.1753 ns | flow corners | met |
-| flow_hold | at least 0 | 0.1315 ns | flow corners | met |
+| flow_setup | at least 0 | 0.0873 ns | flow corners | met |
+| flow_hold | at least 0 | 0.1131 ns | flow corners | met |
 | flow_violations | at most 0 | 0 | - | met |
+| recal_delay_code0 | at least 2.85, at most 3.15 | 3.0397 ns | tt | met |
+| recal_trim_step | at most 1 | 0 | tt | met |
+| recal_cycles | at most 192 | 190.61 cycles | tt | met |
+| recal_acknowledge | at most 4 | 2.6073 cycles | tt | met |
+| recal_function | at most 0 | 0 | tt | met |
 | headroom_starve | at least 0 | 46.146 mV | ss_cold | met |
 | headroom_switch | at most 100 | 58.814 mV | ss_cold | met |
 | headroom_dac | at least 50 | 90.155 mV | ss_cold | met |
@@ -73,19 +78,24 @@ schematic".
 | trim_monotonic | at most 0 | 0 | five corners | met |
 | trim_settle_lsb | at most 0.2 | 0.064708 LSB | ss_hot | met |
 
-The planted faults were all caught in the same run: the trim segment short
-and the counter edge in this configuration, and the swapped DAC bit in the
-code DAC's layout. The code DAC's DNL is at most 0.049 LSB and the starved
+The four planted faults were all caught in the same run: the trim segment
+short, the code DAC's largest weight at half its units and the counter edge
+in this configuration, and the swapped DAC bits in the code DAC's layout. The code DAC's DNL is at most 0.101 LSB (ss_cold) and the starved
 cells' path ratio is 0.99977 to 0.99979 at the five corners.
 
-In the same run `make test` took 3044 s on 8 cores. The whole-circuit
-testbench takes most of it. Each corner took 30 to 49 minutes, almost all
-of it in the 3.6 us of running ring during calibration (design note 33).
-The trim testbench took 17 to 20 minutes a corner, and the 60 mismatch
-samples about 10 minutes on the cores left free. On a machine with 2 cores
-the run would take about three times as long, an estimate that was not run. The CI runs over its
-aim of 30 minutes because every ring period of the calibration is simulated
-at transistor level with the drawn blocks extracted.
+In the same run `make test` took 6926 s on 8 cores. The whole-circuit
+testbench took 36 to 39 minutes a corner, almost all of it in the 3.6 us of
+running ring during calibration (design note 33). The recalibration
+testbench at tt runs two calibrations and took 59 minutes. signoff started
+it 43 minutes into the run, once the whole-circuit testbenches had freed
+their cores, so it ran alone for most of its last 50 minutes, and the
+planted faults took 813 s after it. The trim testbench took 16 to 20
+minutes a corner, the model bench 4 to 5 minutes a corner, and the 60
+mismatch samples about 13 minutes on the cores left free. On a machine with
+2 cores the run would take about three times as long, an estimate that was
+not run. The CI runs over its aim of 30 minutes because every ring period
+of the calibration is simulated at transistor level with the drawn blocks
+extracted.
 
 ## Using the IP
 
