@@ -33,6 +33,8 @@ RCODE4 code_source4 code4 50
 * ---------------------------------------------------------------- range gate
 XDUT vdd 0 iref trig clk_ref rst_n cal_req code4 code3 code2 code1 code0 out cal_done rangegate_top
 XLOAD out 0 cap_cmim w=6.3u l=6.3u
+* CAL_DONE drives one standard-cell input of the system's logic
+XDONE_LOAD done_sink cal_done vdd 0 sg13g2_buf_1
 
 .control
 save v(trig_source) v(out) v(cal_done) v(rst_n) v(cal_req)

@@ -54,7 +54,8 @@ RST_N       input     reset, low active, calibration starts at its release
 CAL_REQ     input     recalibration request, rising edge, synchronised
 CODE_IN4..0 input     delay code, 0 = 3.0 ns, 31 = 1.0 ns
 OUT         output    delayed trigger, drives 60 fF
-CAL_DONE    output    high once a calibration has finished
+CAL_DONE    output    high once a calibration has finished, drives one
+                      standard-cell input (sg13g2_buf_1 in the testbenches)
 =========== ========= =====================================================
 
 3. Operating conditions

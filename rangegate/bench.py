@@ -19,7 +19,7 @@ from pathlib import Path
 
 
 from .jitter import jitter_rms
-from .waves import WaveError, read_table
+from .waves import WaveError, print_figures, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 PARENTS = ["rangegate_core"]
@@ -300,8 +300,7 @@ def main(argv=None):
     except (BenchError, WaveError) as error:
         print(f"{argv[0]}: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

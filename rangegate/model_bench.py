@@ -20,7 +20,7 @@ from . import model
 from .bench import (BenchError, chain_search, circuit, code_lines, jitter_bench, run_deck,
                     trim_lines, values)
 from .ring import startup
-from .waves import WaveError, column, read_table
+from .waves import WaveError, column, print_figures, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -173,8 +173,7 @@ def main(argv=None):
     except (BenchError, WaveError, model.ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

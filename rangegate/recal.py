@@ -12,7 +12,7 @@ import numpy as np
 from . import recal_stimulus
 from .stimulus import REF_PERIOD
 from .top import trigger_delays
-from .waves import WaveError, column, crossings, read_table
+from .waves import WaveError, column, crossings, print_figures, read_table
 
 TRIM_NETS = [f"v(xdut.trim{bit})" for bit in range(5, -1, -1)]
 
@@ -113,8 +113,7 @@ def main(argv=None):
     except WaveError as error:
         print(f"recal: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

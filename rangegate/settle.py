@@ -10,7 +10,7 @@ import numpy as np
 
 from .calibration import REF_PERIOD, WINDOW
 from .trim_current import read_point
-from .waves import WaveError, column, crossings, read_table
+from .waves import WaveError, column, crossings, print_figures, read_table
 
 SETTLE_CYCLES = 8
 LINE = "v(xdut.vstarve)"
@@ -66,8 +66,7 @@ def main(argv=None):
         return 1
 
     result["error_lsb"] = max(abs(result["error_up_lsb"]), abs(result["error_down_lsb"]))
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

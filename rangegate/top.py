@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import stimulus
-from .waves import WaveError, column, crossings, first_after, read_table
+from .waves import WaveError, column, crossings, first_after, print_figures, read_table
 
 BASE_UNITS = 11.0
 
@@ -124,8 +124,7 @@ def main(argv=None):
         return 1
     for code, delay in enumerate(sweep_delays):
         print(f"code {code:2d}  delay {delay * 1e9:.4f} ns")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     np.savetxt(folder / "sweep.csv", np.column_stack([np.arange(32), sweep_delays * 1e9]),
                delimiter=",", header="code,delay_ns", comments="", fmt=["%d", "%.5f"])
     return 0

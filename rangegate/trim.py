@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .calibration import RING_PAIRS, TRIM_CODES, count_resolution, delay_figures
-from .waves import WaveError, column, crossings, first_after, read_table
+from .waves import WaveError, column, crossings, first_after, print_figures, read_table
 
 RING_FROM = 30e-9
 
@@ -54,8 +54,7 @@ def main(argv=None):
     for code in range(TRIM_CODES):
         period = f"  period {periods[code] * 1e9:.4f} ns" if code in periods else ""
         print(f"trim {code:2d}  delay {delays[code] * 1e9:.4f} ns{period}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

@@ -12,6 +12,12 @@ class WaveError(ValueError):
     pass
 
 
+def print_figures(result):
+    """Print each figure as 'name = value', the line signoff reads."""
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
 # ---------------------------------------------------------------- reading
 
 def read_table(path):

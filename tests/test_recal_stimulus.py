@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from rangegate import recal_stimulus as recal
-from rangegate.stimulus import MIN_HIGH, REF_PERIOD, RESET_RELEASE, SETTLE
+from rangegate.stimulus import MIN_HIGH, REF_PERIOD, RESET_RELEASE, SETTLE, wrapped
 
 ROOT = Path(__file__).resolve().parents[1]
 AFTER_DONE_MIN = 75e-9
@@ -23,10 +23,7 @@ def rtl_cycles():
 
 def test_committed_stimulus_is_current():
     committed = (ROOT / "benches/recal_stimulus.inc").read_text().splitlines()
-    generated = []
-    for line in recal.deck_lines():
-        generated += recal._wrap(line)
-    assert committed == generated
+    assert committed == wrapped(recal.deck_lines())
 
 
 def test_deck_runs_past_the_last_trigger():

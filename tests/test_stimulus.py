@@ -6,16 +6,14 @@ import re
 from pathlib import Path
 
 from rangegate import stimulus
+from rangegate.stimulus import wrapped
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_committed_stimulus_is_current():
     committed = (ROOT / "benches/top_stimulus.inc").read_text().splitlines()
-    generated = []
-    for line in stimulus.deck_lines():
-        generated += stimulus._wrap(line)
-    assert committed == generated
+    assert committed == wrapped(stimulus.deck_lines())
 
 
 def test_top_runs_past_the_last_trigger():
