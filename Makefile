@@ -108,20 +108,22 @@ test: pytest signoff pending
 pytest: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-# The drawn leaves' configurations run beside the whole circuit's, whose
-# top testbench takes most of the run, and their logs follow it.
-LEAF_CONFIGS := $(filter-out signoff/rangegate.toml,$(CONFIGS))
+# The drawn leaves' configurations and the recalibration's run beside the
+# whole circuit's, and their logs follow it. The recalibration testbench
+# takes about an hour, so it starts at once instead of after the whole
+# circuit's testbenches.
+OTHER_CONFIGS := $(filter-out signoff/rangegate.toml,$(CONFIGS))
 
 signoff: setup rtl layout
 	@mkdir -p $(BUILD)/logs; status=0; \
-	for config in $(LEAF_CONFIGS); do \
+	for config in $(OTHER_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  ( $(SIGNOFF) run $$config > $(BUILD)/logs/$$name.log 2>&1; echo $$? > $(BUILD)/logs/$$name.status ) & \
 	done; \
 	echo "== signoff run signoff/rangegate.toml"; \
 	$(SIGNOFF) run signoff/rangegate.toml || status=1; \
 	wait; \
-	for config in $(LEAF_CONFIGS); do \
+	for config in $(OTHER_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
 	  cat $(BUILD)/logs/$$name.log; \
@@ -162,7 +164,7 @@ datasheet: setup
 	$(PYTHON) -m rangegate.datasheet "$(DATASHEET_SPEC)" "$(DATASHEET_MODEL)" "$(DATASHEET_RUN)" "$(DATASHEET_MODEL_RUN)"
 
 # trim code and CAL_DONE of the recalibration testbench, from a signoff sim at tt
-CALIBRATION_RUN ?= $(BUILD)/signoff/rangegate.sim.recal/spec/recal/tt
+CALIBRATION_RUN ?= $(BUILD)/signoff/recalibration.sim.recal/spec/recal/tt
 
 calibration-plot: setup
 	$(PYTHON) -m rangegate.calibration_plot "$(CALIBRATION_RUN)" doc/plots/calibration_trace.png \

@@ -545,3 +545,38 @@ counter. The constraint now comes from the model: trim 63 at ff_hot gives
 the fastest ring the search can reach, 2.145 ns, and RING_CLK is set 11%
 below it at 1.9 ns. The flow then gave 0.087 ns of setup slack and
 0.113 ns of hold slack (signoff sim of the flow bench at 709885d).
+
+37. Recalibration in a configuration of its own
+===============================================
+
+The CI run at 258ef3b was stopped at its limit of 7200 s. On a clean clone
+here the same commit took 7471 s for ``make test``. signoff starts the
+testbenches in the order of the rows, and the recalibration rows, which are
+the project's own, stand after every locked row. The recalibration
+testbench, 63 minutes at tt, was started 46 minutes into the run and ran
+alone at the end, and the planted faults took 932 s after it. A list
+schedule of the measured run times of that run, eight at once in row order,
+gives the same 109 minutes for the specification check.
+
+The recalibration testbench and its five rows now form a configuration of
+their own, ``signoff/recalibration.toml``, with the same cells, deck, post
+script and limits. ``make test`` starts it at once beside the range gate's
+configuration, as it does the drawn blocks' configurations, so the hour of
+two calibrations overlaps the whole-circuit testbenches instead of
+following them. The same schedule without the recalibration testbench
+gives 55 minutes for the range gate's specification check, 61 with the
+ninth simulation slowing the others by an eighth. The figures do not move,
+since nothing that is simulated changed. The datasheet generator reads the
+rows of both configurations.
+
+Two ways of making the simulations cheaper were tried and not taken. The
+XSPICE bridges of the logic make ngspice lower the truncation-error factor
+trtol from 7 to 1 for the whole circuit, while the testbenches without logic
+run at 7. With ``set xtrtol=7`` the whole-circuit testbench at tt took 25
+minutes instead of about 41, but code 0 moved from 3.0459 to 3.0725 ns and
+code 31 from 1.0644 to 1.0499 ns (signoff sim at 258ef3b with the line added
+in a copy of the deck, against the CI run at 258ef3b). The trim testbench
+gives 3.0347 ns at trim 17, where the recalibration testbench's first
+calibration ends at tt, and the present sweep gives 3.0344 ns at code 0, so
+trtol stays at 1. KLU in place of Sparse took 206 s against 215 s for the
+first 700 ns of the same deck, because the PSP device evaluations dominate.

@@ -21,6 +21,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff/rangegate.toml"
 PENDING = ROOT / "signoff/pending"
 CONFIG_NAME = "rangegate"
+
+# Configurations whose rows join the range gate's. signoff writes each one's
+# spec folder beside the range gate's.
+OTHER_CONFIGS = [(ROOT / "signoff/recalibration.toml", "recalibration")]
 OUTPUT = ROOT / "doc/characteristics.rst"
 PLOTS = ROOT / "doc/plots"
 
@@ -136,16 +140,24 @@ def load_config(path=CONFIG):
     return corners, benches, rows
 
 
-def pending_rows(path=PENDING):
-    """Row patterns that signoff/pending holds open for this configuration."""
+def pending_rows(path=PENDING, names=(CONFIG_NAME, *(name for _, name in OTHER_CONFIGS))):
+    """Row patterns that signoff/pending holds open for these configurations."""
     patterns = []
     for line in Path(path).read_text().splitlines():
         if not line.strip() or line.startswith("#"):
             continue
         key = line.split()[0].split(":")
-        if len(key) == 3 and fnmatch.fnmatch(CONFIG_NAME, key[0]) and key[1] == "spec":
+        if len(key) == 3 and any(fnmatch.fnmatch(name, key[0]) for name in names) and key[1] == "spec":
             patterns.append(key[2])
     return patterns
+
+
+def merged(into, more, what):
+    """Joins the tables of two configurations, which must not share a key."""
+    shared = sorted(set(into) & set(more))
+    if shared:
+        raise DatasheetError(f"{what}: {', '.join(shared)} in two configurations")
+    return {**into, **more}
 
 
 def may_be_absent(name, pending, new_rows=NEW_SINCE_RUN):
@@ -541,10 +553,18 @@ def model_plot(model_folder, corners, limit, path):
 
 # ---------------------------------------------------------------- document
 
-def document(spec, model_folder, run_name, model_run_name, config=CONFIG, pending_path=PENDING):
+def document(spec, model_folder, run_name, model_run_name, config=CONFIG, pending_path=PENDING,
+             others=OTHER_CONFIGS):
     corners, benches, rows = load_config(config)
     values = read_values(Path(spec) / "values.csv")
     statuses = read_statuses(Path(spec) / "table.md")
+    for other, name in others:
+        _, other_benches, other_rows = load_config(other)
+        other_spec = Path(spec).parent.parent / name / "spec"
+        benches = merged(benches, other_benches, "benches")
+        rows = rows + other_rows
+        values = merged(values, read_values(other_spec / "values.csv"), "values.csv rows")
+        statuses = merged(statuses, read_statuses(other_spec / "table.md"), "table.md rows")
     pending = pending_rows(pending_path)
 
     # signoff writes its table beside the bench's corner folders

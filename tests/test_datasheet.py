@@ -105,6 +105,23 @@ def test_pending_keys(tmp_path):
     assert datasheet.pending_rows(path) == ["delay_code31"]
 
 
+def test_pending_keys_of_recalibration(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("recalibration:spec:recal_cycles   reason\n"
+                    "code_dac:spec:recal_acknowledge  reason\n")
+    assert datasheet.pending_rows(path) == ["recal_cycles"]
+
+
+def test_merged_tables():
+    joined = datasheet.merged({"delay_code0": 1}, {"recal_cycles": 2}, "rows")
+    assert joined == {"delay_code0": 1, "recal_cycles": 2}
+
+
+def test_row_in_two_configurations_fails():
+    with pytest.raises(datasheet.DatasheetError, match="recal_cycles"):
+        datasheet.merged({"recal_cycles": 1}, {"recal_cycles": 1}, "rows")
+
+
 # ---------------------------------------------------------------- verdicts and model figures
 
 def test_verdicts(tmp_path):
