@@ -156,7 +156,11 @@ logic acting): reset calibration, a trigger at code 0, CODE_IN at 31 for
 300 ns with one trigger, a CAL_REQ pulse, one trigger in START, CODE_IN back
 to 0, and a trigger at code 0 after CAL_DONE rises again. Its figures are
 listed below (signoff sim of the recalibration testbench at def0286; the CI
-run at c738ba5 gave the same figures).
+run at c738ba5 gave the same figures). The CI run at 198d570, with CAL_DONE
+loaded by one standard-cell input and the testbench in a configuration of
+its own, gave 3.0406 ns and 3.0405 ns for the two code-0 delays, 1.8107 ns
+for the trigger in START and 2.6075 cycles for the acknowledge, and the
+other figures unchanged.
 
 ============================================== ==============
 Figure                                         Value

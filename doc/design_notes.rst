@@ -580,3 +580,10 @@ gives 3.0347 ns at trim 17, where the recalibration testbench's first
 calibration ends at tt, and the present sweep gives 3.0344 ns at code 0, so
 trtol stays at 1. KLU in place of Sparse took 206 s against 215 s for the
 first 700 ns of the same deck, because the PSP device evaluations dominate.
+
+The CI run at 198d570 (clean clone) took 4481 s for ``make test``. The
+range gate's specification check took 3620 s and its planted faults 849 s,
+and the recalibration's configuration, started beside it, took 4398 s and
+gave SIGNOFF PASS. Every figure of the range gate's rows equals that of the
+CI run at 258ef3b, and the recalibration figures equal those of a
+``signoff run`` of the same configuration alone, which took 3590 s.

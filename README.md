@@ -33,12 +33,13 @@ TRIG (50 ohm) -> in_buffer -> chain cells 1, 2 (starved_quad) -> out_buffer -> O
 The third build has the four starved cells and the code DAC drawn, extracted
 and put back, so every deck of the sign-off simulates their extracted
 netlists, with the bias path, the trim DAC and the buffers on the schematic.
-The table below comes from `bash .ci/run` on a clean clone at c738ba5, where
+The table below comes from `bash .ci/run` on a clean clone at 198d570, where
 `signoff run` printed SIGNOFF OPEN for the range gate (every failed item is
-listed in `signoff/pending`) and SIGNOFF PASS for the code DAC and the
-starved cells. signoff labels each figure by its least drawn block, so rows
-that simulate the extracted cells beside schematic blocks read "on the
-schematic".
+listed in `signoff/pending`) and SIGNOFF PASS for the recalibration, the
+code DAC and the starved cells. The recalibration rows are judged in their
+own configuration, `signoff/recalibration.toml`. signoff labels each figure
+by its least drawn block, so rows that simulate the extracted cells beside
+schematic blocks read "on the schematic".
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
@@ -64,10 +65,10 @@ schematic".
 | flow_setup | at least 0 | 0.0873 ns | flow corners | met |
 | flow_hold | at least 0 | 0.1131 ns | flow corners | met |
 | flow_violations | at most 0 | 0 | - | met |
-| recal_delay_code0 | at least 2.85, at most 3.15 | 3.0397 ns | tt | met |
+| recal_delay_code0 | at least 2.85, at most 3.15 | 3.0405 ns | tt | met |
 | recal_trim_step | at most 1 | 0 | tt | met |
 | recal_cycles | at most 192 | 190.61 cycles | tt | met |
-| recal_acknowledge | at most 4 | 2.6073 cycles | tt | met |
+| recal_acknowledge | at most 4 | 2.6075 cycles | tt | met |
 | recal_function | at most 0 | 0 | tt | met |
 | headroom_starve | at least 0 | 46.146 mV | ss_cold | met |
 | headroom_switch | at most 100 | 58.814 mV | ss_cold | met |
@@ -83,19 +84,19 @@ short, the code DAC's largest weight at half its units and the counter edge
 in this configuration, and the swapped DAC bits in the code DAC's layout. The code DAC's DNL is at most 0.101 LSB (ss_cold) and the starved
 cells' path ratio is 0.99977 to 0.99979 at the five corners.
 
-In the same run `make test` took 6926 s on 8 cores. The whole-circuit
-testbench took 36 to 39 minutes a corner, almost all of it in the 3.6 us of
-running ring during calibration (design note 33). The recalibration
-testbench at tt runs two calibrations and took 59 minutes. signoff started
-it 43 minutes into the run, once the whole-circuit testbenches had freed
-their cores, so it ran alone for most of its last 50 minutes, and the
-planted faults took 813 s after it. The trim testbench took 16 to 20
-minutes a corner, the model bench 4 to 5 minutes a corner, and the 60
-mismatch samples about 13 minutes on the cores left free. On a machine with
-2 cores the run would take about three times as long, an estimate that was
-not run. The CI runs over its aim of 30 minutes because every ring period
-of the calibration is simulated at transistor level with the drawn blocks
-extracted.
+In the same run `make test` took 4481 s on 8 cores, against 7471 s at
+258ef3b, where the recalibration testbench still stood in the range gate's
+configuration and signoff started it only after the whole-circuit
+testbenches (design note 37). The range gate's specification check took
+3620 s and its planted faults 849 s after it. The recalibration's
+configuration, started beside it, took 4398 s, so the two end within a
+minute of each other. The whole-circuit testbench took 45 to 49 minutes a
+corner with nine simulations sharing the cores, almost all of it in the
+3.6 us of running ring during calibration (design note 33). On a machine
+with 2 cores the run would take about three times as long, an estimate that
+was not run. The CI runs over its aim of 30 minutes because every ring
+period of the calibration is simulated at transistor level with the drawn
+blocks extracted.
 
 ## Using the IP
 
