@@ -556,7 +556,8 @@ the project's own, stand after every locked row. The recalibration
 testbench, 63 minutes at tt, was started 46 minutes into the run and ran
 alone at the end, and the planted faults took 932 s after it. A list
 schedule of the measured run times of that run, eight at once in row order,
-gives the same 109 minutes for the specification check.
+gives the same 109 minutes for the specification check. The schedule is an
+estimate from those times, worked outside the repository.
 
 The recalibration testbench and its five rows now form a configuration of
 their own, ``signoff/recalibration.toml``, with the same cells, deck, post
@@ -574,12 +575,14 @@ XSPICE bridges of the logic make ngspice lower the truncation-error factor
 trtol from 7 to 1 for the whole circuit, while the testbenches without logic
 run at 7. With ``set xtrtol=7`` the whole-circuit testbench at tt took 25
 minutes instead of about 41, but code 0 moved from 3.0459 to 3.0725 ns and
-code 31 from 1.0644 to 1.0499 ns (signoff sim at 258ef3b with the line added
-in a copy of the deck, against the CI run at 258ef3b). The trim testbench
+code 31 from 1.0644 to 1.0499 ns (extracted core, signoff sim at 258ef3b
+with the line added in a copy of the deck, against the CI run at 258ef3b). The trim testbench
 gives 3.0347 ns at trim 17, where the recalibration testbench's first
 calibration ends at tt, and the present sweep gives 3.0344 ns at code 0, so
 trtol stays at 1. KLU in place of Sparse took 206 s against 215 s for the
-first 700 ns of the same deck, because the PSP device evaluations dominate.
+first 700 ns of the same deck (ngspice on the deck that signoff wrote at tt
+in the CI run at 258ef3b, cut at 700 ns), because the PSP device
+evaluations dominate.
 
 The CI run at 198d570 (clean clone) took 4481 s for ``make test``. The
 range gate's specification check took 3620 s and its planted faults 849 s,

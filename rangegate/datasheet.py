@@ -33,8 +33,8 @@ PROCESSES = {"tt": "typical", "ss": "slow", "ff": "fast"}
 UNTRIMMED_TRIM = 32
 TRIM_CODES = 64
 
-# Rows added to the configuration after the CI run at 9eae654. Until a run
-# holds them they print as not in this run.
+# Rows added after the CI run at 9eae654, now in the recalibration
+# configuration. Until a run holds them they print as not in this run.
 NEW_SINCE_RUN = ["recal_delay_code0", "recal_trim_step", "recal_cycles", "recal_acknowledge",
                  "recal_function"]
 
