@@ -38,9 +38,14 @@ XBEN ring_en 0 vdd 0 sg13g2_buf_1
 VTRIG trig_source 0 PULSE({vdd} 0 5n 50p 50p 24.95n 50n)
 RTRIG trig_source trig 50
 
+* ---------------------------------------------------------------- gain 0 through kit buffers
+XBG2 gain2 0 vdd 0 sg13g2_buf_1
+XBG1 gain1 0 vdd 0 sg13g2_buf_1
+XBG0 gain0 0 vdd 0 sg13g2_buf_1
+
 * ---------------------------------------------------------------- core
 XDUT vdd 0 iref trig trim5 trim4 trim3 trim2 trim1 trim0
-+ code4 code3 code2 code1 code0 ring_en ring_clk out rangegate_core
++ code4 code3 code2 code1 code0 gain2 gain1 gain0 ring_en ring_clk out rangegate_core
 XLOAD out 0 cap_cmim w=6.3u l=6.3u
 XRING_LOAD ring_clk_buffered ring_clk vdd 0 sg13g2_buf_1
 

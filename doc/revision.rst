@@ -206,3 +206,195 @@ restore. The plan for the third build changes two things.
    ring periods of 3.29 ns or more and code 0 lands near 2.90 ns at ss_cold
    and 3.07 ns at ff_hot, plus up to one trim step of rounding. The sequence
    of the search is unchanged.
+
+=========================================
+Range gate: plan of the fourth build
+=========================================
+
+10. Starting point
+==================
+
+The third build meets every locked row at the five corners on the extracted
+starved cells and code DAC except code 31 at the slow corners, 1.203 ns at
+ss_cold and 1.192 ns at ss_hot against 0.90 to 1.10 ns (CI run at 198d570).
+Code 31 is 1.065 ns at tt, 0.978 ns at ff_cold and 0.953 ns at ff_hot. After
+calibration code 31 is F31 + (3.0 ns - F0) / R, where F is the part that does
+not scale with the starving current and R the ramp ratio of codes 0 and 31.
+With R near 4 the fixed part may vary by at most about 1.4 over the corners,
+while static gates on sg13_lv vary by 1.95, so sizing the fixed stages alone
+cannot close the row. Twelve extra units switched in at codes 16 and up took
+code 31 at ss_cold from 1.220 to 1.074 ns with code 0 unchanged.
+
+The fourth build therefore scales the switched part of the starving current
+by a gain G that calibration sets from a measure of gate speed.
+
+11. Gain of the switched whole
+==============================
+
+1. A gain array is added beside the code DAC: 31 more units of the code
+   DAC's own size (2 um by 4 um), in the same binary weights 1, 2, 4, 8 and
+   16, steered by the same code bits into VSTARVE or VDD. Its gate line VNG
+   is not VNM. VNG comes from a one-unit NMOS diode fed with g/8 of one
+   unit's current, g = 0 to 5 from the 3-bit gain code GAIN[2:0], through a
+   one-unit NMOS reference on VNM, a PMOS mirror diode of eight fingers and
+   PMOS output fingers of 1, 2 and 4, each with a series switch that is open
+   while its gain bit is low. At g = 0 an NMOS pulls VNG to VSS, so gain
+   current that is off is cut at its gates and never steered into VDD.
+2. Weight i then carries 2^i Iu (1 + g/8) at every gain, so every weight
+   keeps its binary ratio and monotonicity holds by construction. The base
+   of 11 units stays on VNM and carries no gain, so code 0 and the search
+   do not depend on G. G runs from 1 to 13/8 in steps of 1/8.
+3. A gain unit runs at g/8 of a main unit's current, at most 5/8, so its
+   saturation voltage stays below that of the main units and the code DAC's
+   headroom row is set by VSTARVE alone. A stepped mirror of the 31 main
+   units' gate line was not taken, because at G = 13/8 it raises their
+   current density by 1.63 and their Vdsat by about 40 mV, which takes the
+   DAC margin at ss_cold, code 31, trim 63 from 90 mV to under 50 mV.
+4. Sensitivity: one step adds 31/8 = 3.9 units to the 42 of code 31, 9.2%
+   of the code-31 current, so the code-31 ramp shortens by about 8.5%,
+   about 50 to 60 ps of code 31.
+5. The gain array is a leaf of its own, gain_dac, on the schematic with
+   estimated wire loads (VNG 10 fF, its VSTARVE connection within the 40 fF
+   of that line). Its drawing beside the code DAC's array is later work and
+   stays listed until then.
+6. Unit current Iu is a twelfth of the trim DAC's output,
+   28 uA (188 + t)/(252 - t) / 12, or 1.76 uA at trim 1, 2.04 uA at
+   trim 17, 2.96 uA at trim 58 and 3.10 uA at trim 63. The gain array and
+   its generator draw Iu (1 + g/8) + 31 Iu g/8 at code 31, 10 uA at tt and
+   g = 1, and 22.7 uA at trim 63 and g = 5.
+7. VNG carries the gates of 31 units, about 1.7 pF. At g = 1 its diode runs
+   at 0.26 uA, a time constant near 200 ns, at g = 5 near 60 ns. VNG is set
+   once per calibration, 700 ns before CAL_DONE, so about 3.5 time constants
+   pass before the first use, and the residual error at code 31 is about
+   0.3% of its current.
+
+12. Measure of gate speed
+=========================
+
+Two measures were weighed.
+
+1. A window of the replica ring at code 31, gain 1. The ring's period P31
+   runs from 1.13 ns (ff_hot) to 1.57 ns (ss_cold) and tracks code 31 over
+   the corners as code31 = 0.954 ns + 0.597 (P31 - 1.126 ns) at gain 1. It
+   holds the ramp at code 31, the sensing lag and every fixed stage, so it
+   follows the MIM corner, supply and temperature together. It costs cycles.
+2. A ring of at least four static copies of the fixed path, counted in one
+   search window at no cost in cycles. It measures F alone and not the
+   sensing lag (69 ps of the 262 ps between ss_cold and ff_hot at code 31)
+   or the ramp ratio R (3.9 to 4.35 over the corners), needs a new block and
+   a third counter pair at a period near 1.9 ns, and adds a free-running ring
+   to 0.4 us of the calibration's simulation.
+
+The first is taken. The window is placed after bit 1's decision and before
+bit 0's settle, so that bit 0's eight settle cycles bring VSTARVE back from
+code 31 (about 1.4% left at the window's start, about 0.15 of a trim step
+averaged over the window). The trim then lies within one step of its final
+value, 0.9% of current.
+
+13. Calibration sequence
+========================
+
+The gain phase holds DAC_CODE at 31 and GAIN at 0 for one settle cycle and a
+6-cycle window (both edge counters, as in the search), with no decision cycle
+of its own: the gain is decided at the end of bit 0's first settle cycle,
+when the counters have stopped. The line's time constant at code 31 is near
+12 ns, so the error averaged over the window after one settle cycle is about
+1.5% of current, a systematic offset taken into the thresholds.
+
+To keep the reset calibration at 182 cycles and the recalibration at 191,
+the settle phases shrink where the trim step is small. The settle error
+measured after 8 cycles is 0.065 LSB for a 16-code step (trim_settle_lsb,
+ss_hot), and each cycle less multiplies it by about exp(20 ns / 40 ns) = 1.65.
+
+====== ================== ====== ====== ======== ======
+Phase  step before it      settle window decision cycles
+====== ================== ====== ====== ======== ======
+bit 5  reset or START      8      20     1        29
+bit 4  16 codes            7      20     1        28
+bit 3  8 codes             6      20     1        27
+bit 2  4 codes             6      20     1        27
+bit 1  2 codes             6      20     1        27
+gain   code 0 to 31        1      6      0        7
+bit 0  code 31 to 0        8      20     1        29
+====== ================== ====== ====== ======== ======
+
+The phases sum to 174 cycles as before, so the reset calibration stays at
+182 cycles and the recalibration at about 191 (limits 200 and 192). The
+estimated settle errors are 0.11 LSB for bit 4 (16 codes, 7 cycles) and
+0.09 LSB for bit 3 (8 codes, 6 cycles), against 0.2 LSB.
+
+The gain code g is the number of thresholds that the window's count N31
+(both edges, 120 ns) lies at or below. Centring code 31 on 1.0 ns with steps
+of 58 ps gives P31 thresholds of 1.252, 1.349, 1.446, 1.543 and 1.640 ns, or
+N31 = 240 / P31 of 192, 178, 166, 156 and 146 counts. One count is 0.5 to
+0.65% of P31, about 5 ps of code 31. With these, ss_cold (P31 near 1.57 ns)
+takes g = 4 and code 31 near 0.99 ns, tt (near 1.31 ns) g = 1 and 1.01 ns,
+and ff_hot g = 0 and 0.95 ns. The thresholds are set again from the ring's
+measured P31 at the five corners once the gain array is in place.
+
+GAIN is reset to 0 by RST_N and by a recalibration request, and holds its
+value from the decision on. The datasheet gives the code-settling time at the
+smallest and the largest gain.
+
+14. Headroom at the largest gain
+================================
+
+At g = 5, code 31, trim 63 the VSTARVE diode carries 11 + 31 x 13/8 = 61.4
+units against 42, 1.46 times the current. Twelve extra units (1.29 times) took
+the starving device's margin at ss_cold from 46.1 to -3.2 mV. The starving
+device (48 um to 56 um), its pull-up switch (28 um to 32 um) and the VSTARVE
+diode (26.2 um to 30.6 um, ratio 1.83 kept) grow by about 15%, so the
+starving device's Vdsat rises by sqrt(1.46 / 1.167) = 1.12 instead of 1.21.
+The headroom testbench runs at g = 5, and the headroom rows keep their
+limits. The ratio of the starving device to the diode is kept, so the
+currents at each trim and the trim range stay near their present values.
+
+15. Wire loads between blocks
+=============================
+
+PULSE, A_FIRE and B_FIRE run from the drawn quad to the schematic one-shot
+and get 5 fF each, like the other nets between blocks. The ring slows by
+about 60 ps at the slow corners, and the target count is set again from the
+ring's period at the five corners so that code 0 is centred.
+
+16. Clock of the search
+=======================
+
+After CAL_DONE the search's registers (state, trim, counters, gain) are
+clocked through a latch-based clock gate, enabled while the calibration
+runs and for one cycle at a request. Only the reset and request
+synchronisers, DONE's age counter and the DAC_CODE register stay on the free
+running CLK_REF, so that a code change and a request are taken as before.
+
+17. Changes after review
+========================
+
+A review of sections 10 to 16 by hand calculation (G1 to G7 in the design
+review) changed the plan as follows before any of it was built.
+
+1. VNG is fed with g Iu into a diode of eight units, so the ratio stays g/8
+   while the diode's gm and the line's slew current grow eightfold. A PMOS
+   mirror diode of one finger takes Iu from a one-unit NMOS reference on VNM
+   and its output fingers of 1, 2 and 4 carry g Iu through series switches.
+   At g = 0 no current flows into the VNG diode and no device pulls VNG,
+   so the line never has to climb from VSS. The slew and settling from the
+   decision to CAL_DONE (34 cycles, 680 ns) are shown by a transient
+   testbench of the gain array at five corners.
+2. The supply row is taken in the state that calibration leaves at typical:
+   the trim and gain that the whole-circuit testbench selects at tt, with
+   the logic's cells that stay on the free-running clock. The gain array
+   and its generator draw Iu (1 + g) + 31 Iu g/8 at code 31, 12 uA at tt
+   and g = 1, and 79 uA at trim 63 and g = 5.
+3. The starving device, its pull-up switch and the VSTARVE diode grow by
+   1.30 (62.4, 36.4 and 34.1 um), so the current density at g = 5, trim 63
+   is 1.12 of today's and the starving device keeps about 24 mV of margin.
+4. The thresholds follow the current ratio, code31(g) = F31 + r 42 / (42 +
+   3.875 g) with r near 0.65 ns, not a constant step. Centred on 1.0 ns they
+   are near P31 = 1.242, 1.319, 1.390, 1.455 and 1.516 ns (N31 = 193, 182,
+   173, 165 and 158), and the slow corners take g = 5. They are set from
+   the ring's P31 measured at the five corners once the cells are resized.
+5. The clock gate's enable includes the synchronised reset, and every gated
+   register resets asynchronously.
+6. The gain array is drawn in this build, as a leaf of its own beside the
+   code DAC, with DRC, LVS and a row of its own, and is simulated from its
+   extracted layout.

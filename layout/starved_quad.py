@@ -15,8 +15,8 @@ OUTPUT = globals().get("output") or os.environ.get("STARVED_QUAD_GDS") or "build
 # Each device of the cell netlist: total width and length in um, fingers.
 SIZES = {
     #        kind    width  length fingers
-    "XMS":  ("pmos", 48.0, 0.70, 8),
-    "XMSW": ("pmos", 28.0, 0.13, 4),
+    "XMS":  ("pmos", 62.4, 0.70, 8),
+    "XMSW": ("pmos", 36.4, 0.13, 4),
     "XMPD": ("nmos",  8.0, 0.13, 2),
     "XMRN": ("nmos",  1.0, 0.13, 1),
     "XMRP": ("pmos",  1.0, 0.13, 1),

@@ -2,7 +2,7 @@
 # bench.py
 # Command testbenches that calibrate before they measure
 # ----------------------------------------------------------------
-"""python3 -m rangegate.bench {jitter,headroom}
+"""python3 -m rangegate.bench {jitter,headroom,gain}
 
 Each bench writes one ngspice deck around the analog core into $SIGNOFF_DIR,
 including $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs it once, and prints its
@@ -28,6 +28,8 @@ PARENTS = ["rangegate_core"]
 # extracted layout, whose devices are renumbered, so each weight is judged
 # on a one-finger copy held at its tail's voltage.
 CODE_TAILS = ["base", "tail0", "tail1", "tail2", "tail3", "tail4"]
+GAIN_TAILS = ["tail0", "tail1", "tail2", "tail3", "tail4"]
+LARGEST_GAIN = 5
 
 # trim DAC units and cascodes, in the schematic's names
 DAC_UNITS = [("xtrim.xno", "sg13_lv_nmos"), ("xtrim.xnc", "sg13_lv_nmos"),
@@ -48,6 +50,7 @@ def circuit(trigger_low_ns=None):
     lines = [
         ".param trim5=1 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0",
         ".param code4=0 code3=0 code2=0 code1=0 code0=0 ring=1 vhold=0.3",
+        ".param gain2=0 gain1=0 gain0=0",
         "VDD  vdd 0 {vdd}",
         "IREF vdd iref 10u",
     ]
@@ -57,6 +60,9 @@ def circuit(trigger_low_ns=None):
     for bit in range(4, -1, -1):
         lines += [f"VC{bit} code_source{bit} 0 {{code{bit}*vdd}}",
                   f"XBC{bit} code{bit} code_source{bit} vdd 0 sg13g2_buf_1"]
+    for bit in range(2, -1, -1):
+        lines += [f"VG{bit} gain_source{bit} 0 {{gain{bit}*vdd}}",
+                  f"XBG{bit} gain{bit} gain_source{bit} vdd 0 sg13g2_buf_1"]
     lines += [
         "VEN  enable_source 0 PWL(0 0 10n 0 10.1n {ring*vdd})",
         "XBEN ring_en enable_source vdd 0 sg13g2_buf_1",
@@ -70,7 +76,7 @@ def circuit(trigger_low_ns=None):
     lines += [
         "RTRIG trig_source trig 50",
         "XDUT vdd 0 iref trig trim5 trim4 trim3 trim2 trim1 trim0",
-        "+ code4 code3 code2 code1 code0 ring_en ring_clk out rangegate_core",
+        "+ code4 code3 code2 code1 code0 gain2 gain1 gain0 ring_en ring_clk out rangegate_core",
         "XLOAD out 0 cap_cmim w=6.3u l=6.3u",
         "XRING_LOAD ring_clk_buffered ring_clk vdd 0 sg13g2_buf_1",
     ]
@@ -166,6 +172,10 @@ def unit_copies():
     for tail in CODE_TAILS:
         lines += [f"XUNIT_{tail} unit_{tail} xdut.vnm 0 0 {unit}",
                   f"EUNIT_{tail} unit_{tail} 0 xdut.xcode.{tail} 0 1"]
+    gain_unit = device_params("XG0", "gain_dac")
+    for tail in GAIN_TAILS:
+        lines += [f"XGUNIT_{tail} gunit_{tail} xdut.xgain.vng 0 0 {gain_unit}",
+                  f"EGUNIT_{tail} gunit_{tail} 0 xdut.xgain.{tail} 0 1"]
     return lines
 
 
@@ -192,6 +202,10 @@ def trim_lines(code):
 
 def code_lines(code):
     return [f"alterparam code{bit} = {code >> bit & 1}" for bit in range(4, -1, -1)]
+
+
+def gain_lines(gain):
+    return [f"alterparam gain{bit} = {gain >> bit & 1}" for bit in range(2, -1, -1)]
 
 
 def trip_measure():
@@ -256,13 +270,13 @@ def jitter_bench():
 
 
 def headroom_bench():
-    """Headroom of the starving device, its switch and the DAC at code 31 and trim 63.
+    """Headroom of the starving device, its switch and the DAC at code 31, trim 63 and gain 5.
 
-    Trim 63 is the most current any calibration can ask for. A copy of a
+    Trim 63 and the largest gain are the most current any calibration can ask for. A copy of a
     cell's starving device and switch has its drain held at the ramp voltage
     where the first cell trips, taken from the chain in the same deck.
     """
-    control = [*trim_lines(63), *code_lines(31), "alterparam ring = 0", "reset",
+    control = [*trim_lines(63), *code_lines(31), *gain_lines(LARGEST_GAIN), "alterparam ring = 0", "reset",
                *chain_measure("chain"), *trip_measure(),
                "alterparam vhold = $&trip", "destroy all", "reset", "op",
                "let starve = abs(@n.xstarve1.nsg13_lv_pmos[vds]) - abs(@n.xstarve1.nsg13_lv_pmos[vdss])",
@@ -272,11 +286,15 @@ def headroom_bench():
                *[line for tail in CODE_TAILS for line in (
                    f"let unit = @n.xunit_{tail}.nsg13_lv_nmos[vds] - @n.xunit_{tail}.nsg13_lv_nmos[vdss]",
                    f"echo \"unit_margin_{tail} = $&unit\"")],
+               *[line for tail in GAIN_TAILS for line in (
+                   f"let unit = @n.xgunit_{tail}.nsg13_lv_nmos[vds] - @n.xgunit_{tail}.nsg13_lv_nmos[vdss]",
+                   f"echo \"gain_margin_{tail} = $&unit\"")],
                *[line for unit, model in DAC_UNITS for line in (
                    f"let unit = abs(@n.xdut.{unit}.n{model}[vds]) - abs(@n.xdut.{unit}.n{model}[vdss])",
                    f"echo \"unit_margin_{unit.replace('.', '_')} = $&unit\"")]]
     text = run_deck("headroom", circuit((2, 12)) + copies() + unit_copies(), control)
     names = [f"unit_margin_{tail}" for tail in CODE_TAILS]
+    names += [f"gain_margin_{tail}" for tail in GAIN_TAILS]
     names += [f"unit_margin_{unit.replace('.', '_')}" for unit, _ in DAC_UNITS]
     found = values(text, ["starve_margin", "switch_drop", "trip_voltage", *names])
     return {
@@ -287,7 +305,26 @@ def headroom_bench():
     }
 
 
-BENCHES = {"jitter": jitter_bench, "headroom": headroom_bench}
+def gain_bench():
+    """Code-31 delay at every gain after a search of the trim on the chain delay.
+
+    The gain is forced here, so the delays on both sides of each gain
+    threshold can be read at one corner without the ring.
+    """
+    control = ["alterparam ring = 0", *chain_search(), "reset", *chain_measure("chain"), "destroy all",
+               *code_lines(31)]
+    for gain in range(LARGEST_GAIN + 1):
+        control += [*gain_lines(gain), "reset", *chain_measure(f"gain{gain}"), "destroy all"]
+    text = run_deck("gain", circuit((2, 8)), control)
+    names = ["cal_trim", "chain_delay_s", *[f"gain{gain}_delay_s" for gain in range(LARGEST_GAIN + 1)]]
+    found = values(text, names)
+    result = {"trim": found["cal_trim"], "code0_ns": found["chain_delay_s"] * 1e9}
+    for gain in range(LARGEST_GAIN + 1):
+        result[f"code31_gain{gain}_ns"] = found[f"gain{gain}_delay_s"] * 1e9
+    return result
+
+
+BENCHES = {"jitter": jitter_bench, "headroom": headroom_bench, "gain": gain_bench}
 
 
 def main(argv=None):

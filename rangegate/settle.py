@@ -12,7 +12,8 @@ from .calibration import REF_PERIOD, WINDOW
 from .trim_current import read_point
 from .waves import WaveError, column, crossings, print_figures, read_table
 
-SETTLE_CYCLES = 8
+# bit 4's settle phase, the first after the MSB decision
+SETTLE_CYCLES = 7
 LINE = "v(xdut.vstarve)"
 EDGE = "v(trim4)"
 

@@ -10,7 +10,9 @@ from dataclasses import dataclass
 REF_PERIOD = 20e-9
 RESET_RELEASE = 105e-9
 CAL_CYCLES_PLANNED = 182
-FIRST_TRIGGER = RESET_RELEASE + (CAL_CYCLES_PLANNED + 3) * REF_PERIOD
+# CAL_DONE rises near 3732 ns, so the first trigger comes 78 ns after it,
+# past the datasheet's 75 ns.
+FIRST_TRIGGER = RESET_RELEASE + (CAL_CYCLES_PLANNED + 3) * REF_PERIOD + 5e-9
 EDGE = 50e-12
 CODE_EDGE = 100e-12
 

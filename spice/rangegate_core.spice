@@ -3,12 +3,13 @@
 * Analog core of the range-gate delay generator
 * ----------------------------------------------------------------
 .subckt rangegate_core VDD VSS IREF TRIG TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ CODE4 CODE3 CODE2 CODE1 CODE0 RING_EN RING_CLK OUT
++ CODE4 CODE3 CODE2 CODE1 CODE0 GAIN2 GAIN1 GAIN0 RING_EN RING_CLK OUT
 
 * ---------------------------------------------------------------- bias path
 XBIAS  VDD VSS IREF VNT bias_mirror
 XTRIM  VDD VSS IREF VNT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VNM trim_dac
 XCODE  VDD VSS VNM CODE4 CODE3 CODE2 CODE1 CODE0 VSTARVE code_dac
+XGAIN  VDD VSS VNM CODE4 CODE3 CODE2 CODE1 CODE0 GAIN2 GAIN1 GAIN0 VSTARVE gain_dac
 XDIODE VDD VSTARVE starve_diode
 
 * ---------------------------------------------------------------- starved cells of chain and ring
@@ -61,6 +62,13 @@ CW_IN_B     IN_B     VSS 5f
 CW_RIN_B    RIN_B    VSS 5f
 CW_DLY      DLY      VSS 5f
 CW_B_OUT    B_OUT    VSS 5f
+CW_PULSE    PULSE    VSS 5f
+CW_A_FIRE   A_FIRE   VSS 5f
+CW_B_FIRE   B_FIRE   VSS 5f
+CW_FIRE1    FIRE1    VSS 5f
+CW_FIRE2    FIRE2    VSS 5f
+CW_MID_DLY  MID_DLY  VSS 5f
+CW_A_OUT    A_OUT    VSS 5f
 CW_RING_CLK RING_CLK VSS 10f
 CW_OUT      OUT      VSS 10f
 .ends rangegate_core

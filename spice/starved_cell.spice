@@ -5,11 +5,12 @@
 
 .subckt starved_cell VDD VSS IN OUT VSTARVE REARM FIRE
 
-* starving device, twice the VSTARVE diode
+* starving device, 1.83 times the VSTARVE diode
 * 0.7 um long: shorter lets channel-length modulation pull the code-31
 * current down, longer releases a channel charge onto the ramp that grows
-* with the code and with fast transistors. 33.6 um2 for the mismatch budget.
-XMS  MID   VSTARVE VDD VDD sg13_lv_pmos w=48u  l=0.7u  ng=8 as=10.2p ad=8.16p ps=61.36u pd=48u
+* with the code and with fast transistors. 62.4 um keeps it in saturation
+* at code 31, trim 63 and the largest gain at 1.08 V and -20 C.
+XMS  MID   VSTARVE VDD VDD sg13_lv_pmos w=62.4u l=0.7u ng=8 as=13.26p ad=10.61p ps=79.36u pd=62.4u
 
 * pull-up switch and ramp reset
 * The switch is sized for its drop at code 31, trim 63, 1.08 V and -20 C,
@@ -17,7 +18,7 @@ XMS  MID   VSTARVE VDD VDD sg13_lv_pmos w=48u  l=0.7u  ng=8 as=10.2p ad=8.16p ps
 * two inner drain strips, because every femtofarad on MID is shared onto
 * the ramp at the start. The reset holds the ramp empty while IN is high
 * and clears a tripped ramp within 0.1 ns.
-XMSW RAMP  IN      MID VDD sg13_lv_pmos w=28u  l=0.13u ng=4 as=4.76p ad=7.14p ps=28u    pd=43.36u
+XMSW RAMP  IN      MID VDD sg13_lv_pmos w=36.4u l=0.13u ng=4 as=6.19p ad=9.28p ps=36.4u  pd=55.96u
 XMPD RAMP  IN      VSS VSS sg13_lv_nmos w=8u   l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8u
 
 * re-arm of the first cell of chain and ring

@@ -23,8 +23,11 @@ def line(tau, steps=16, lsb=LSB, edge=EDGE, stop=600e-9):
     return time, level
 
 
+SETTLE = settle.SETTLE_CYCLES * 20e-9
+
+
 def expected(tau, steps=16):
-    return steps * tau / 400e-9 * (math.exp(-160e-9 / tau) - math.exp(-560e-9 / tau))
+    return steps * tau / 400e-9 * (math.exp(-SETTLE / tau) - math.exp(-(SETTLE + 400e-9) / tau))
 
 
 @pytest.mark.parametrize("tau", [30e-9, 50e-9, 100e-9])
