@@ -20,6 +20,7 @@ module rangegate_model_sweep;
         .trig     (trig),
         .trim     (trim),
         .code     (code),
+        .gain     (3'd0),
         .ring_en  (1'b0),
         .out      (out),
         .ring_clk (ring_clk)

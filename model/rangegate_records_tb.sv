@@ -13,6 +13,7 @@ module rangegate_records_tb;
     logic [4:0] code_in = '0;
     logic [5:0] trim;
     logic [4:0] dac_code;
+    logic [2:0] gain;
     logic       ring_en;
     logic       ring_clk;
     logic       cal_done;
@@ -29,13 +30,15 @@ module rangegate_records_tb;
         .trim     (trim),
         .ring_en  (ring_en),
         .dac_code (dac_code),
-        .cal_done (cal_done)
+        .cal_done (cal_done),
+        .gain     (gain)
     );
 
     rangegate_model model (
         .trig     (trig),
         .trim     (trim),
         .code     (dac_code),
+        .gain     (gain),
         .ring_en  (ring_en),
         .out      (out),
         .ring_clk (ring_clk)

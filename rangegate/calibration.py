@@ -17,10 +17,10 @@ TRIM_CODES = 1 << TRIM_BITS
 # Window count at which the search stops, the same as the logic's
 # TARGET_COUNT. The search keeps a trim while its count is at most the
 # target, so it leaves the ring between the period whose count is one more
-# and one trim step above it. The target is set half a step short of 3.0 ns
-# plus the mean of the slow and fast corners' overheads (0.31 ns, with both
-# first cells re-armed), so that the search rounds to the nearest trim.
-TARGET_COUNT = 242
+# and one trim step above it. The target period of 3.36 ns is 3.0 ns plus
+# the mean of the slow and fast corners' overheads (0.30 to 0.47 ns with the
+# re-arm nets' wire estimates and the wider starving devices).
+TARGET_COUNT = 237
 TARGET_PERIOD = 2 * WINDOW / (TARGET_COUNT + 1)
 
 # Largest trim step of the code-0 delay, as a share

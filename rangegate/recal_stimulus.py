@@ -19,10 +19,13 @@ FIRST_CLOCK = CLOCK_DELAY + CLOCK_EDGE / 2
 
 SYNC_STAGES = 2
 START_CYCLES = 8
-BIT_CYCLES = 29
-TRIM_BITS = 6
+WINDOW_CYCLES = 20
+# settle cycles of trim bits 5 down to 0, each followed by a window and a decision
+BIT_SETTLE_CYCLES = (8, 7, 6, 6, 6, 8)
+# one settle cycle and a 6-cycle window at code 31, between bits 1 and 0
+GAIN_CYCLES = 7
 RELEASE_CYCLES = 6
-SEARCH_CYCLES = TRIM_BITS * BIT_CYCLES
+SEARCH_CYCLES = sum(settle + WINDOW_CYCLES + 1 for settle in BIT_SETTLE_CYCLES) + GAIN_CYCLES
 
 # The sequencer leaves reset one edge after the synchroniser's first stage,
 # so the reset count has one stage fewer than the request's.

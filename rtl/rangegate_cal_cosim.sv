@@ -9,7 +9,7 @@
 
 module rangegate_cal_cosim (
     input  logic [8:0]  inputs,
-    output logic [12:0] outputs
+    output logic [15:0] outputs
 );
 
     // Vector bits run from the most significant down, in the order of the
@@ -23,9 +23,10 @@ module rangegate_cal_cosim (
     logic       ring_en;
     logic [4:0] dac_code;
     logic       cal_done;
+    logic [2:0] gain;
 
     assign {clk_ref, rst_n, cal_req, ring_clk, code_in} = inputs;
-    assign outputs = {trim, ring_en, dac_code, cal_done};
+    assign outputs = {trim, ring_en, dac_code, cal_done, gain};
 
     rangegate_cal calibration (
         .clk_ref  (clk_ref),
@@ -36,7 +37,8 @@ module rangegate_cal_cosim (
         .trim     (trim),
         .ring_en  (ring_en),
         .dac_code (dac_code),
-        .cal_done (cal_done)
+        .cal_done (cal_done),
+        .gain     (gain)
     );
 
 endmodule

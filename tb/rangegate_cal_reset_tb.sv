@@ -20,6 +20,7 @@ module rangegate_cal_reset_tb;
     wire        ring_en;
     wire  [4:0] dac_code;
     wire        cal_done;
+    wire  [2:0] gain;
 
     bit  watching        = 1'b0;
     int  unknown_outputs = 0;
@@ -36,7 +37,8 @@ module rangegate_cal_reset_tb;
         .trim     (trim),
         .ring_en  (ring_en),
         .dac_code (dac_code),
-        .cal_done (cal_done)
+        .cal_done (cal_done),
+        .gain     (gain)
     );
 
     // ------------------------------------------------------------
@@ -68,15 +70,15 @@ module rangegate_cal_reset_tb;
         samples++;
         // The reduction is used because this Icarus returns 1 from
         // $isunknown on a concatenation of known values.
-        if ((^{trim, ring_en, dac_code, cal_done}) === 1'bx) begin
+        if ((^{trim, ring_en, dac_code, cal_done, gain}) === 1'bx) begin
             unknown_outputs++;
             if (unknown_outputs <= 10)
-                $display("UNKNOWN at %0t (%s): trim %b ring_en %b dac_code %b cal_done %b",
-                         $time, where, trim, ring_en, dac_code, cal_done);
+                $display("UNKNOWN at %0t (%s): trim %b ring_en %b dac_code %b cal_done %b gain %b",
+                         $time, where, trim, ring_en, dac_code, cal_done, gain);
         end
     endtask
 
-    always @(trim or ring_en or dac_code or cal_done)
+    always @(trim or ring_en or dac_code or cal_done or gain)
         if (watching)
             #0 sample("output change");
 

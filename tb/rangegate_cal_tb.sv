@@ -7,15 +7,20 @@
 
 module rangegate_cal_tb;
 
-    localparam int  TARGET        = 242;
-    localparam real REF_PERIOD    = 20.0;
-    localparam real WINDOW_NS     = 20 * REF_PERIOD;
-    localparam int  DONE_CYCLE    = 182;
-    localparam int  RELEASE_LEAD  = 6;
-    localparam int  ACK_LIMIT     = 4;
-    localparam int  RECAL_CYCLES  = 191;
-    localparam int  QUIET_CYCLES  = 250;
-    localparam real CHARGE_STEP   = 1.05;
+    localparam int  TARGET         = 237;
+    localparam real REF_PERIOD     = 20.0;
+    localparam real WINDOW_NS      = 20 * REF_PERIOD;
+    localparam real GAIN_WINDOW_NS = 6 * REF_PERIOD;
+    localparam real GAIN_AIM_NS    = 1.0;
+    localparam int  IDLE_CYCLES    = 100;
+    localparam int  DONE_CYCLE     = 182;
+    localparam int  RELEASE_LEAD   = 6;
+    localparam int  ACK_LIMIT      = 4;
+    localparam int  RECAL_CYCLES   = 191;
+    localparam int  QUIET_CYCLES   = 250;
+    localparam real CHARGE_STEP    = 1.05;
+
+    localparam logic [49:0] GAIN_LIMIT = {10'd182, 10'd168, 10'd159, 10'd153, 10'd148};
 
     logic       clk_ref  = 1'b0;
     logic       rst_n    = 1'bx;
@@ -26,6 +31,7 @@ module rangegate_cal_tb;
     wire        ring_en;
     wire  [4:0] dac_code;
     wire        cal_done;
+    wire  [2:0] gain;
 
     int    seed          = 20261;
     int    failures      = 0;
@@ -38,11 +44,18 @@ module rangegate_cal_tb;
     real   shortest_done = 1.0e9;
     real   nominal_scale;
     real   nominal_charge;
+    real   nominal_weight [5];
+    real   count_tolerance;
+    int    gain_checks   = 0;
+    int    gain_exact    = 0;
+    int    window_trim_last;
+    real   window_count_last;
     string params_file;
     int    interrupt_list[7] = '{1, 5, 20, 40, 176, 181, 200};
 
     rangegate_cal #(
-        .TARGET_COUNT (TARGET)
+        .TARGET_COUNT (TARGET),
+        .GAIN_LIMIT   (GAIN_LIMIT)
     ) dut (
         .clk_ref  (clk_ref),
         .rst_n    (rst_n),
@@ -52,13 +65,15 @@ module rangegate_cal_tb;
         .trim     (trim),
         .ring_en  (ring_en),
         .dac_code (dac_code),
-        .cal_done (cal_done)
+        .cal_done (cal_done),
+        .gain     (gain)
     );
 
     rangegate_model model (
         .trig     (1'b1),
         .trim     (trim),
         .code     (dac_code),
+        .gain     (gain),
         .ring_en  (ring_en),
         .out      (),
         .ring_clk (ring_clk)
@@ -98,11 +113,51 @@ module rangegate_cal_tb;
     // The law is read from the model instance, so a hierarchical change of
     // its parameters moves the expected trim too.
     function automatic real ring_period(input int trim_code);
-        return model.ring_scale * model.delay_ns(5'd0, 6'(trim_code)) + model.overhead_ns;
+        return model.ring_scale * model.delay_ns(5'd0, 6'(trim_code), 3'd0) + model.overhead_ns;
     endfunction
 
     function automatic real ideal_count(input int trim_code);
         return 2.0 * WINDOW_NS / ring_period(trim_code);
+    endfunction
+
+    // The gain window runs the ring at code 31 and gain 0
+    function automatic real ring_period_31(input int trim_code);
+        return model.ring_scale * model.delay_ns(5'd31, 6'(trim_code), 3'd0) + model.overhead_ns;
+    endfunction
+
+    function automatic real ideal_count_31(input int trim_code);
+        return 2.0 * GAIN_WINDOW_NS / ring_period_31(trim_code);
+    endfunction
+
+    function automatic int gain_limit(input int k);
+        return GAIN_LIMIT[10 * (4 - k) +: 10];
+    endfunction
+
+    function automatic int gain_from_count(input int count);
+        int g;
+        g = 0;
+        for (int k = 0; k < 5; k++)
+            if (count <= gain_limit(k))
+                g++;
+        return g;
+    endfunction
+
+    // The gain whose code-31 delay lies nearest the aim, at the final trim
+    function automatic int nearest_gain(input int trim_code);
+        int  best;
+        real error;
+        real best_error;
+        best       = 0;
+        best_error = 1.0e9;
+        for (int g = 0; g < 6; g++) begin
+            error = model.delay_ns(5'd31, 6'(trim_code), 3'(g)) - GAIN_AIM_NS;
+            error = error < 0.0 ? -error : error;
+            if (error < best_error) begin
+                best       = g;
+                best_error = error;
+            end
+        end
+        return best;
     endfunction
 
     function automatic int ideal_trim();
@@ -115,7 +170,7 @@ module rangegate_cal_tb;
     endfunction
 
     // One code either side of the ideal answer is allowed only where the
-    // ideal count there lies within the one edge of window phase.
+    // ideal count there lies within the count tolerance of the window phase.
     function automatic bit trim_acceptable(input int result);
         bit below;
         bit above;
@@ -123,8 +178,8 @@ module rangegate_cal_tb;
             return result == 63;
         if (ideal_count(0) >= TARGET + 1.0)
             return result == 0;
-        below = (result == 0)  || (ideal_count(result) < TARGET + 1.0);
-        above = (result == 63) || (ideal_count(result + 1) > TARGET - 1.0);
+        below = (result == 0)  || (ideal_count(result) < TARGET + count_tolerance);
+        above = (result == 63) || (ideal_count(result + 1) > TARGET - count_tolerance);
         return below && above;
     endfunction
 
@@ -137,6 +192,28 @@ module rangegate_cal_tb;
         check(trim_acceptable(trim),
               $sformatf("%s: trim %0d, ideal %0d, counts %.2f and %.2f", label, trim, expected,
                         ideal_count(expected), ideal_count(expected < 63 ? expected + 1 : 63)));
+    endtask
+
+    // The gain must follow the thresholds from the gain window's ideal
+    // count. A neighbour is allowed only where that count lies within the
+    // count tolerance of the threshold between the two. Whether the model
+    // puts code 31 nearest the aim at that gain is counted, not failed,
+    // because the thresholds come from the transistor-level ring and chain.
+    task automatic check_gain(input string label);
+        int  expected;
+        int  boundary;
+        bit  near;
+        expected = gain_from_count(int'($floor(window_count_last)));
+        boundary = (gain < expected) ? int'(gain) : expected;
+        near     = (window_count_last - gain_limit(boundary) <= count_tolerance) &&
+                   (gain_limit(boundary) - window_count_last <= count_tolerance);
+        gain_checks++;
+        if (gain == 3'(nearest_gain(trim)))
+            gain_exact++;
+        check((^gain !== 1'bx) && (gain == 3'(expected) ||
+              ((gain == 3'(expected + 1) || gain == 3'(expected - 1)) && boundary < 5 && near)),
+              $sformatf("%s: gain %0d, from the thresholds %0d, count %.2f at trim %0d",
+                        label, gain, expected, window_count_last, window_trim_last));
     endtask
 
     // ------------------------------------------------------------
@@ -154,6 +231,8 @@ module rangegate_cal_tb;
         logic [5:0] window_trim;
         logic [5:0] shadow_trim;
         int         shadow_bit;
+        int         shadow_gain;
+        bit         gain_decided;
         real        start_ns;
         real        ack_ns;
         real        rise_ns;
@@ -166,6 +245,8 @@ module rangegate_cal_tb;
         ring_off_edge = -1;
         shadow_trim   = 6'b100000;
         shadow_bit    = 5;
+        shadow_gain   = 0;
+        gain_decided  = 1'b0;
         while (done_edge < 0 && edges < 400) begin
             code_before = code_in;
             @(posedge clk_ref);
@@ -192,19 +273,38 @@ module rangegate_cal_tb;
                 rise_ns   = $realtime - 1.0 - start_ns;
                 check(dac_code == code_before, "dac_code wrong at cal_done");
             end else begin
-                check(dac_code == 5'd0, "dac_code not 0 during calibration");
+                if (dut.state == dut.GAIN)
+                    check(dac_code == 5'd31, "dac_code not 31 in the gain window");
+                else
+                    check(dac_code == 5'd0, "dac_code not 0 during calibration");
                 if (dut.state == dut.START || (dut.state == dut.SEARCH && dut.bit_index == 3'd5))
                     check(trim == 6'b100000, "first trial is not 100000");
+                if (!gain_decided)
+                    check(gain === 3'd0, $sformatf("gain %b before its decision", gain));
             end
             code_in = 5'($urandom(seed));
 
+            // Read the code-31 count late in the cycle of the gain decision
+            if (running && dut.state == dut.SEARCH && dut.bit_index == 3'd0 && dut.step == 5'd0) begin
+                window_trim_last  = trim;
+                window_count_last = ideal_count_31(trim);
+                #(REF_PERIOD - 3.0);
+                count_checks++;
+                check((real'(dut.period_count) - window_count_last <= count_tolerance) &&
+                      (window_count_last - real'(dut.period_count) <= count_tolerance),
+                      $sformatf("code-31 count %0d against %.3f at period %.4f ns",
+                                dut.period_count, window_count_last, ring_period_31(trim)));
+                shadow_gain  = gain_from_count(dut.period_count);
+                gain_decided = 1'b1;
+            end
+
             // Read the sum late in the decision cycle, as the search does
-            if (running && dut.state == dut.SEARCH && dut.step == 5'd28) begin
+            if (running && dut.state == dut.SEARCH && dut.last_step) begin
                 window_trim = trim;
                 #(REF_PERIOD - 3.0);
                 count_checks++;
-                check((real'(dut.period_count) - ideal_count(window_trim) <= 1.0) &&
-                      (ideal_count(window_trim) - real'(dut.period_count) <= 1.0),
+                check((real'(dut.period_count) - ideal_count(window_trim) <= count_tolerance) &&
+                      (ideal_count(window_trim) - real'(dut.period_count) <= count_tolerance),
                       $sformatf("count %0d against %.3f at period %.4f ns",
                                 dut.period_count, ideal_count(window_trim),
                                 ring_period(window_trim)));
@@ -221,6 +321,8 @@ module rangegate_cal_tb;
         check(!ring_en, "ring_en high at cal_done");
         check(trim == shadow_trim,
               $sformatf("trim %0d against %0d from the same counts", trim, shadow_trim));
+        check(gain_decided && gain === 3'(shadow_gain),
+              $sformatf("gain %b against %0d from the same count", gain, shadow_gain));
         // Times from the request, whose phase moves them by up to one cycle
         if (from_request) begin
             check(ack_edge > 0 && ack_ns <= ACK_LIMIT * REF_PERIOD,
@@ -275,6 +377,55 @@ module rangegate_cal_tb;
         end
     endtask
 
+    // After cal_done the search's clock must stay stopped, with every
+    // register behind the gate held, while the code still reaches dac_code.
+    task automatic check_gate_idle(input string label);
+        int          gated_edges;
+        logic [21:0] held;
+        logic [4:0]  code_before;
+        held        = {dut.state, dut.step, dut.bit_index, dut.trim, dut.gain,
+                       dut.window_ref, dut.ring_en};
+        gated_edges = 0;
+        fork
+            begin : watch
+                forever begin
+                    @(posedge dut.search_clk);
+                    gated_edges++;
+                end
+            end
+            repeat (IDLE_CYCLES) begin
+                code_before = code_in;
+                @(posedge clk_ref);
+                #1;
+                check(dac_code == code_before, $sformatf("%s: dac_code does not follow code_in", label));
+                check({dut.state, dut.step, dut.bit_index, dut.trim, dut.gain,
+                       dut.window_ref, dut.ring_en} === held,
+                      $sformatf("%s: a gated register moved", label));
+                code_in = 5'($urandom(seed));
+            end
+        join_any
+        disable watch;
+        check(gated_edges == 0, $sformatf("%s: %0d edges of the gated clock after cal_done",
+                                          label, gated_edges));
+    endtask
+
+    // Scale the code weights so that the ideal code-31 count of the gain
+    // window lands on threshold k. The trim does not move with them.
+    task automatic place_on_threshold(input int k);
+        int  window_trim;
+        real period;
+        real unit_current;
+        real switched;
+        window_trim  = ideal_trim() | 1;
+        period       = 2.0 * GAIN_WINDOW_NS / gain_limit(k);
+        unit_current = model.starve_ua(5'd0, 6'(window_trim), 3'd0) / model.base_units;
+        switched     = model.charge_fc /
+                       ((period - model.overhead_ns) / model.ring_scale - model.fixed_ns) /
+                       unit_current - model.base_units;
+        foreach (nominal_weight[i])
+            model.weight[i] = nominal_weight[i] * switched / 31.0;
+    endtask
+
     // No acknowledge and no ring for a while, with cal_done held
     task automatic expect_quiet(input int cycles, input string label);
         int acknowledged;
@@ -319,15 +470,37 @@ module rangegate_cal_tb;
 
         // Parameters are read at time 0
         #1;
-        nominal_scale  = model.ring_scale;
-        nominal_charge = model.charge_fc;
+        nominal_scale   = model.ring_scale;
+        nominal_charge  = model.charge_fc;
+        foreach (nominal_weight[i])
+            nominal_weight[i] = model.weight[i];
+        count_tolerance = 1.0 + (1.0 - 2.0 * model.ring_duty < 0.0 ? 2.0 * model.ring_duty - 1.0
+                                                                   : 1.0 - 2.0 * model.ring_duty);
         $display("note: %s, ring period %.4f ns at trim 0 and %.4f ns at trim 63, ideal trim %0d",
                  params_file, ring_period(0), ring_period(63), ideal_trim());
+        $display("note: code-31 count %.2f at trim %0d, nearest gain %0d, count tolerance %.3f",
+                 ideal_count_31(ideal_trim() | 1), ideal_trim() | 1, nearest_gain(ideal_trim()),
+                 count_tolerance);
 
         // ---------------------------------------------------- reset calibration
         calibrate(3.0);
         check_trim("reset");
+        check_gain("reset");
+        $display("note: gain %0d, code 31 %.4f ns", gain, model.delay_ns(5'd31, trim, gain));
+        check_gate_idle("after reset");
         follow_code(12);
+
+        // ---------------------------------------------------- count on a gain threshold
+        for (int k = 0; k < 5; k++) begin
+            place_on_threshold(k);
+            calibrate(2.0 + 3.7 * k);
+            check_trim($sformatf("threshold %0d", k));
+            check((^gain !== 1'bx) && (gain == 3'(k) || gain == 3'(k + 1)),
+                  $sformatf("count %.2f on threshold %0d (%0d) gives gain %b",
+                            window_count_last, k, gain_limit(k), gain));
+        end
+        foreach (nominal_weight[i])
+            model.weight[i] = nominal_weight[i];
 
         // ---------------------------------------------------- ring scale sweep
         // Spreads the bracket and the window phase over the set's own law
@@ -339,9 +512,9 @@ module rangegate_cal_tb;
 
         // ---------------------------------------------------- target outside the trim range
         fast_scale = 0.98 * (2.0 * WINDOW_NS / (TARGET + 2) - model.overhead_ns) /
-                     model.delay_ns(5'd0, 6'd0);
+                     model.delay_ns(5'd0, 6'd0, 3'd0);
         slow_scale = 1.02 * (2.0 * WINDOW_NS / (TARGET - 2) - model.overhead_ns) /
-                     model.delay_ns(5'd0, 6'd63);
+                     model.delay_ns(5'd0, 6'd63, 3'd0);
         model.ring_scale = fast_scale;
         calibrate(7.0);
         check(trim == 6'd0, "fast ring does not end at trim 0");
@@ -363,6 +536,7 @@ module rangegate_cal_tb;
                   $sformatf("short reset after %0d cycles", interrupt_list[i]));
             calibrate(5.0);
             check_trim("after a short reset");
+            check_gain("after a short reset");
         end
 
         // ---------------------------------------------------- recalibration after a temperature step
@@ -378,6 +552,9 @@ module rangegate_cal_tb;
             trim_before = trim;
             recalibrate(2.0 + 4.5 * phase, ack_edge, done_edge);
             check_trim($sformatf("recalibration at phase %0d", phase));
+            check_gain($sformatf("recalibration at phase %0d", phase));
+            if (phase == 0)
+                check_gate_idle("after a recalibration");
             if (phase == 0)
                 $display("note: trim %0d before and %0d after the charge step of %.0f%%, ideal %0d",
                          trim_before, trim, 100.0 * (CHARGE_STEP - 1.0), ideal_trim());
@@ -493,6 +670,7 @@ module rangegate_cal_tb;
 
         $display("note: %0d window counts checked, %0d of %0d searches on the ideal code",
                  count_checks, exact_results, searches);
+        $display("note: %0d of %0d gains on the model's nearest code-31 delay", gain_exact, gain_checks);
         $display("failures = %0d", failures);
         $finish;
     end

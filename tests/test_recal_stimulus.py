@@ -37,7 +37,10 @@ def test_cycle_counts_follow_the_logic():
     cycles = rtl_cycles()
     assert recal.START_CYCLES == cycles["START_CYCLES"]
     assert recal.RELEASE_CYCLES == cycles["RELEASE_CYCLES"]
-    assert recal.BIT_CYCLES == cycles["SETTLE_CYCLES"] + cycles["WINDOW_CYCLES"] + 1
+    assert recal.WINDOW_CYCLES == cycles["WINDOW_CYCLES"]
+    assert recal.BIT_SETTLE_CYCLES[0] == recal.BIT_SETTLE_CYCLES[-1] == cycles["SETTLE_CYCLES"]
+    assert recal.GAIN_CYCLES == cycles["GAIN_SETTLE_CYCLES"] + cycles["GAIN_WINDOW_CYCLES"]
+    assert recal.SEARCH_CYCLES == 174
     assert recal.RESET_EDGES == 181
     assert recal.REQUEST_EDGES == 190
 

@@ -27,3 +27,8 @@ export SETUP_SLACK_MARGIN = 0.05
 # The kit's fanout limit of 8 applies to the tree too.
 export CTS_CLUSTER_SIZE   = 8
 export CTS_BUF_DISTANCE   = 100
+
+# Two-drive buffers only, and no latency balancing across the clock gates.
+# The default tree put ten sg13g2_buf_8 on the free-running CLK_REF for
+# thirteen flip-flops, about 50 uA at tt against a supply limit of 250 uA.
+export CTS_ARGS           = -buf_list sg13g2_buf_2 -root_buf sg13g2_buf_2 -sink_clustering_size 8 -distance_between_buffers 100 -no_insertion_delay
