@@ -83,3 +83,30 @@ ff_wcs        0.046 LSB  0.109 LSB  3.783            2.5250 ns    0.99981      0
 ============= ========== ========== ================ ============ ============ ==============
 
 The DNL row holds within 0.5 LSB and the ratio row within 0.98 to 1.02.
+
+5. Gain of the switched units
+=============================
+
+The gain testbench searches the trim on the chain's code-0 delay and then
+forces each gain at code 31, on the extracted code DAC, gain array and
+starved cells. It was run at each crossing through the scratch copy of the
+configuration with the crossings as corners, and at tt_lv, typical
+transistors at 1.08 V and 27 C (signoff sim of the gain testbench at
+8e6165c). The table below gives code 31 in ns at each gain.
+
+============= ===== ========= ========= ========= ========= ========= =========
+Crossing      trim  g = 0     g = 1     g = 2     g = 3     g = 4     g = 5
+============= ===== ========= ========= ========= ========= ========= =========
+tt_lv         21    1.125     1.060     1.010     0.967     0.930     0.899
+ss_cold_hv    38    1.072     1.000     0.946     0.902     0.862     0.829
+ff_hot_lv     0     0.985     0.916     0.865     0.822     0.787     0.754
+ss_bcs        42    1.222     1.158     1.109     1.070     1.035     1.001
+ff_wcs        21    0.932     0.855     0.799     0.753     0.715     0.683
+============= ===== ========= ========= ========= ========= ========= =========
+
+Typical silicon at 1.08 V needs g = 2 (1.010 ns) and sits at 1.125 ns without
+the gain. Every crossing has a gain that puts code 31 within 0.93 to
+1.07 ns, with one step on each side that still lies within 0.90 to 1.10 ns
+except g = 0 and g = 1 at tt_lv and ss_bcs. At ff_hot_lv the search runs out
+of trim at trim 0 (code 0 at 2.925 ns), the case of the trim range that
+stands in ``signoff/pending``.

@@ -14,14 +14,17 @@ The range gate delays the falling edge of a trigger by 1.0 to 3.0 ns under a
 5-bit code, on the 1.2 V sg13_lv devices of IHP SG13G2. Two current-starved
 inverter cells set the delay. Their starving current is the sum of a fixed
 base of 11 units and five binary-weighted switched currents of 1, 2, 4, 8 and
-16 units, steered into one PMOS diode that is mirrored into a starving device
-of 48 um by 0.7 um in each cell. The ramp of each cell starts without a
+16 units, each scaled by a gain of 1 + g/8 (g = 0 to 5), steered into one
+PMOS diode that is mirrored into a starving device of 62.4 um by 0.7 um in
+each cell. The ramp of each cell starts without a
 precharge of the node between the starving device and its switch, and is
 timed on 67 fF of MIM. A 6-bit trim DAC scales the master current by the
 ratio (188 + t) / (252 - t), so every trim step is near 0.92% of current. At
 reset a successive-approximation search on the trim sets a replica ring
 oscillator, built from copies of the input buffer, both cells and the output
-buffer, to the period that corresponds to 3.0 ns at code 0. The ring is then
+buffer, to the period that corresponds to 3.0 ns at code 0. One short window
+of the ring at code 31 then measures the gate speed, and the gain is set
+from it, so that code 31 lands near 1.0 ns at every corner. The ring is then
 stopped and the chain serves the user's code. A recalibration can be
 requested at any time after the first one, for example after a change of
 temperature.
@@ -31,9 +34,9 @@ The blocks and their signals are shown below.
 ::
 
   IREF 10 uA -> bias_mirror -> trim_dac (6 b) -> code_dac (11 + 31 units) -> VSTARVE
-                                  ^ trim[5:0]                                  |
+                                  ^ trim[5:0]    gain_dac (31 units x g/8) -->|
   CLK_REF, RST_N, CAL_REQ -> rangegate_cal (SAR) <- RING_CLK <- ring A, B <----+
-                                  | dac_code[4:0], ring_en      (starved_quad) |
+                                  | dac_code[4:0], gain[2:0], ring_en          |
   CODE_IN[4:0] -------------------+                                            v
   TRIG (50 ohm) -> in_buffer -> chain cells 1, 2 (starved_quad) -> out_buffer -> OUT
 
@@ -49,7 +52,7 @@ VDD         supply    1.08 to 1.32 V
 VSS         supply    ground
 IREF        input     10 uA reference current into the pin
 TRIG        input     trigger, 50 ohm source, falling edge delayed
-CLK_REF     input     50 MHz reference clock for the calibration
+CLK_REF     input     50 MHz reference clock, runs at all times (section 4.4)
 RST_N       input     reset, low active, calibration starts at its release
 CAL_REQ     input     recalibration request, rising edge, synchronised
 CODE_IN4..0 input     delay code, 0 = 3.0 ns, 31 = 1.0 ns
@@ -87,18 +90,36 @@ The calibration runs in reference cycles after the release of RST_N.
 ========= ======= ===========================================================
 Phase     Cycles  Action
 ========= ======= ===========================================================
-start     2       ring enabled, trim 100000, code held at 0
-settle    8       bias lines settle
-window    20      ring edges counted, rising and falling, by two counters
-decide    1       the trial bit is kept if the count is at most the target
-repeat    6 x 29  one settle, window and decision per trim bit, MSB first
+start     2       ring enabled, trim 100000, code held at 0, gain 0
+bit 5     29      8 settle cycles, a 20-cycle window of both edge counters
+                  and one decision: the trial bit is kept if the count is at
+                  most the target
+bit 4     28      the same with 7 settle cycles
+bits 3-1  3 x 27  the same with 6 settle cycles
+gain      7       code 31, one settle cycle and a 6-cycle window
+bit 0     29      code 0 again, 8 settle cycles, window and decision, the
+                  gain set at the end of the first settle cycle
 release   6       ring stopped, bias line recovers
 done              CAL_DONE set, the delay code follows CODE_IN
 ========= ======= ===========================================================
 
 CAL_DONE rises 182 reference cycles after reset release. The target count is
-242 edges in a 400 ns window, which stops the search at ring periods of
-3.29 ns or more. Once the chain has run at a code other than 0, RST_N must
+237 edges in a 400 ns window, which stops the search at ring periods of
+3.36 ns or more. The settle phases are shorter where the trim step is small,
+so that the gain window costs no cycles. The gain g is the number of the
+thresholds below that the gain window's count lies at or under. A slower
+ring gives fewer counts and a larger gain.
+
+========= ======= ======= ======= ======= =======
+Threshold g >= 1  g >= 2  g >= 3  g >= 4  g = 5
+========= ======= ======= ======= ======= =======
+Count     182     168     159     153     148
+Period    1.319   1.429   1.509   1.569   1.622
+========= ======= ======= ======= ======= =======
+
+Periods are the ring's period at code 31 in ns. The thresholds come from
+the chain's code-31 delay at each forced gain and the ring's period at code
+31 at the five corners (design note 41). Once the chain has run at a code other than 0, RST_N must
 stay low for at least 8 reference cycles, so that the starving bias line has
 settled to code 0 before the first window opens.
 
@@ -112,8 +133,8 @@ inside a count window can move the count.
 A rising edge on CAL_REQ starts a new calibration once CAL_DONE has been high
 for two reference cycles. CAL_REQ passes through a two-flip-flop
 synchroniser, so CAL_DONE falls about 3 cycles after CAL_REQ rises, and that
-fall is the acknowledge. The trim then returns to 100000, DAC_CODE returns to
-0 and the ring starts. The logic waits 8 cycles for the bias line to settle
+fall is the acknowledge. The trim then returns to 100000, DAC_CODE and the
+gain return to 0 and the ring starts. The logic waits 8 cycles for the bias line to settle
 from the user's code, and then runs the search and release of the reset
 calibration.
 
@@ -185,7 +206,7 @@ mark decisions where one trim bit has switched and the next not yet.
 --------------
 
 The chain may be triggered from 75 ns after the rising edge of CAL_DONE. The
-whole-circuit testbench fires its first trigger 73 ns after it. A trigger
+whole-circuit testbench fires its first trigger 78 ns after it. A trigger
 must stay low for at least 4.0 ns and high for at least 2.0 ns. A rising
 trigger re-arms the chain at once, so a shorter low pulse can lose its output
 edge at code 0. TRIG also drives the re-arm of the chain's first cell
@@ -196,8 +217,32 @@ time and fires 100 ns after each change. The starving bias line's time
 constant is about 44 ns at code 0 (DAC development bench, tt, schematic), so
 after 100 ns, about 2.3 time constants, what is left of a one-code step is
 under 1% of the current at code 0. A jump from code 31 to code 0 settles to
-1% of the code-0 current after about 5.3 time constants, or 240 ns, which is
-an estimate from the time constant and was not simulated.
+within 1% of the code-0 current as listed below (code step testbench, a
+copy of the VSTARVE diode reading its current, trim 17, signoff sim at the
+commit that added it). The largest gain starts from 1.46 times the code-31
+current and takes about 8 ns longer.
+
+========= ============== ==============
+Corner    gain 0 (ns)    gain 5 (ns)
+========= ============== ==============
+tt        165            173
+ss_cold   155            162
+ff_hot    178            187
+========= ============== ==============
+
+A trigger may therefore follow a jump across the whole code range by 200 ns.
+
+4.4 Clock after calibration
+---------------------------
+
+After CAL_DONE rises, a latch-based clock gate (sg13g2_lgcp_1) stops the
+clock of the search's registers, so trim, gain and the sequencer hold still.
+CLK_REF keeps running into thirteen flip-flops: the reset and request
+synchronisers, DONE's age counter, CAL_DONE and the DAC_CODE register. CODE_IN
+is sampled on every rising edge of CLK_REF and reaches the code DAC with that
+edge. It is timed as changing up to 4 ns after a rising edge of CLK_REF (the
+flow's input delay), so it must be driven from the CLK_REF domain. The gate
+opens again on a request that is taken, and while RST_N is low.
 
 5. Characteristics
 ==================
@@ -228,10 +273,12 @@ devices are silent in a transient, so the figure is not a transient jitter.
 It is taken at the trim where a search on the chain's own code-0 delay ends,
 not after the ring's search.
 
-The supply current is taken at trim 63, the most current any calibration can
-select, with code 31, a 20 MHz trigger, the reference clock running into the
-clock input buffer with an estimated load for the logic's clock pins, and the
-ring off. The logic's own switching current is not simulated.
+The supply current is taken in the state that calibration leaves at tt,
+trim 20 and gain 1 (three trim codes above the whole-circuit testbench's
+trim at tt), with code 31, a 20 MHz trigger and the ring off. The reference
+clock runs into the logic's cells that stay on CLK_REF after calibration,
+taken from the routed netlist and simulated on transistors: the clock input
+buffer, the clock tree, the clock gate and thirteen flip-flops.
 
 The mismatch figure is the spread of the calibrated code-0 delay over 30
 fixed-seed samples at tt, taken as the chain-to-ring ratio times the target
@@ -349,19 +396,41 @@ ff_cold   0.069     0.095     3.794        15.73       1.418
 ff_hot    0.049     0.100     3.787        15.69       1.410
 ========= ========= ========= ============ =========== ===========
 
-The specification's limit on the DNL is 0.5 LSB at every corner. No mismatch
-run has been made on the drawn DAC.
+The specification's limit on the DNL is 0.5 LSB at every corner. A row of
+the project's own holds every one of 30 fixed-seed mismatch samples of the
+extracted DAC to the same limit at tt and ss_cold.
+
+7.1 Gain array layout
+---------------------
+
+The gain array, ``gain_dac``, is drawn by ``layout/gain_dac.py`` beside the
+code DAC from the same unit fingers. Its 31 gain units and the eight-unit VNG
+diode lie in a common-centroid array of three rows with dummy rows above and
+below, every weight centred on the array's middle. The steering switches and
+inverters stand beside the array as in the code DAC, and the VNG generator
+(the reference unit on VNM, the PMOS mirror with its output fingers of 1, 2
+and 4 and their switches) lies below it. The leaf measures 5778 um2.
+
+.. image:: plots/gain_dac_layout.png
+
+Its configuration, ``signoff/gain_dac.toml``, gives zero DRC errors and an
+LVS match, and its testbench holds three rows at the five corners on the
+extracted leaf: the current rises at every gain step, it settles within
+0.5% in the 680 ns between the gain decision and CAL_DONE, and it stays under
+1 uA at gain 0 (447 nA at ff_hot, the units' own leakage at 85 C).
 
 8. Starved cell layout
 ======================
 
 The four starved cells, the chain's two and the ring's two, are drawn as one
 leaf, ``starved_quad``, by ``layout/starved_quad.py`` from the kit's PCells.
+Each cell's starving device is 62.4 um by 0.7 um in eight fingers and its
+pull-up switch 36.4 um.
 One cell slice is drawn once and placed four times in the order chain 1,
 ring A, chain 2, ring B, so every cell has the same wiring. The four ramp
 capacitors and the four starving devices lie side by side in one
 orientation, and one metal1 VSTARVE line runs along the four starving gates.
-The leaf measures 65.2 um by 25.4 um and extracts to 136 devices, one for
+The leaf measures 65.2 um by 29.3 um and extracts to 136 devices, one for
 each gate finger, and four MIM capacitors.
 
 .. image:: plots/starved_quad_layout.png
@@ -434,8 +503,10 @@ charge. The recalibration is also run once on the whole circuit at tt
 (section 4.2), with its own rows. A reset test in Icarus fails on any unknown output, with CAL_REQ low
 and high through reset. The stock OpenROAD flow routes the logic and times
 it at the kit's slow and fast corners with a 5% derate, with RING_CLK
-constrained at 1.9 ns, 11% below the fastest ring that the search can reach
-(trim 63 at ff_hot, 2.145 ns from the model).
+constrained at 1.0 ns, 11% below the fastest ring at code 31 (1.13 ns at
+ff_hot). Each edge counter takes its lowest bit from a divide-by-two flip-flop
+and clocks its upper eight bits through a clock gate of their own, so the
+upper bits see half the ring's rate.
 
 Four planted faults are patches that ``signoff run`` applies to a copy. A
 trim DAC segment shorted must fail the trim monotonicity row, a code DAC

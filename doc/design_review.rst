@@ -489,3 +489,216 @@ recalibration and the supply current of the three added flip-flops.
      - The datasheet gives 1.0 to 4.4 ns, and states that the delay is not
        valid from the rise of CAL_REQ until 75 ns after CAL_DONE rises.
      - recalibration testbench at tt: trigger in START
+
+6. Review of the third build
+============================
+
+The third build met every locked row at the five corners except code 31 at
+the slow corners. Its review worked from the build's own runs and short runs
+of its benches on the extracted cells (T1 to T10 and T15), and one more
+reviewer read the benches and circuits for figures met only by omission
+(T16 to T18). T11 to T14 come from the review of the revised plan. The
+table below gives the fix taken in the fourth build and the test or run that
+covers each. Where a fix is not built yet, the finding stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Code 31 at 1.203 ns (ss_cold) and 1.192 ns (ss_hot). The fixed part
+       spreads by 1.95 over the corners where code 31 tolerates about 1.4.
+     - blocks delay_code31
+     - A gain of 1 + g/8 (g = 0 to 5) on the 31 switched units, through a
+       second array of the same units on its own gate line (gain_dac), set
+       at calibration from the ring's period at code 31.
+     - delay_code31 at five corners, top testbench, extracted code DAC,
+       gain array and starved cells
+   * - T2
+     - The calibrated trim code does not measure the fixed delay, so a gain
+       keyed on the trim fails at the crossings.
+     - blocks delay_code31 at the crossings
+     - The gain is keyed on a 6-cycle window of the replica ring at code 31
+       and gain 1, after bit 1's decision.
+     - top testbench at the five crossings (design note 41)
+   * - T3
+     - The model's law t_f + Q/I misses its own fit points at ss_cold by
+       -1.29 to +2.71%.
+     - degrades model_agreement
+     - Not built. The model takes the gain as an input, but the 1/I^2 term
+       and the fit at the logic's trim wait for the next build.
+     - listed in ``signoff/pending``
+   * - T4
+     - The parameter reader counted lines, not names, so a file with one
+       name missing and another repeated loaded.
+     - degrades logic_bench and the records
+     - The reader keeps one bit per name and refuses a missing or repeated
+       name.
+     - pytest ``test_logic_params.py`` with two bad files in
+       ``tests/cases/``
+   * - T5
+     - The counts crossing from RING_CLK into CLK_REF were untimed, and the
+       model's ring had a 50% duty against 44.3% measured at ss_cold.
+     - degrades count_resolution
+     - An 8 ns maximum delay on the counter-to-decision paths, the model's
+       duty at 44.3% and the logic testbench's count tolerance at 1.114.
+     - flow rows; logic_bench
+   * - T6
+     - The code DAC's DNL row had no mismatch samples.
+     - degrades the DNL row
+     - A row of 30 fixed-seed samples at tt and ss_cold, every sample held
+       to 0.5 LSB.
+     - code_dac configuration, row dnl_mismatch
+   * - T7
+     - Four datasheet sentences were out of date (the DAC mismatch run,
+       CLK_REF after calibration, the jitter term, the starved-cell table).
+     - cosmetic
+     - Corrected in the datasheet where this build changes them. The
+       simulated code step at both gains and the supply change after
+       calibration are not run yet.
+     - the datasheet; the missing runs in ``signoff/pending``
+   * - T8
+     - The first trigger came 73 ns after CAL_DONE against the datasheet's
+       75 ns.
+     - cosmetic
+     - The first trigger comes 78 ns after CAL_DONE.
+     - top testbench stimulus, pytest ``test_stimulus.py``
+   * - T9
+     - The four starved cells have no end dummies.
+     - degrades delay_code0 at drawing
+     - Waits for the drawing of the delay path.
+     - listed in ``signoff/pending``
+   * - T10
+     - The VNM diode sits in the trim DAC, across a block boundary from
+       the code DAC units.
+     - cosmetic
+     - Waits for the core floorplan.
+     - listed in ``signoff/pending``
+   * - T11
+     - A code-31 window after the search leaves the release too short to
+       bring VSTARVE back, so the first trigger is 53 to 102 ps short.
+     - blocks delay_code0
+     - The window sits before bit 0's eight settle cycles.
+     - top testbench's first trigger after CAL_DONE at five corners;
+       recalibration testbench
+   * - T12
+     - Gain units steered into VDD when off would draw current at tt.
+     - blocks supply_current
+     - No current flows into the gain array's VNG diode at g = 0, so the
+       gain units are off at their gates. Their leakage is at most 447 nA
+       (ff_hot).
+     - gain_dac configuration, row off_na
+   * - T13
+     - Whole extra units per weight give only whole gains, and rounded
+       units break the binary ratio.
+     - blocks delay_code31 at the crossings, headroom rows
+     - Steps of 1/8 up to 13/8, every weight on one gate line. The starving
+       device, switch and VSTARVE diode are 1.3 times wider.
+     - gain testbench at the corners and crossings (design note 38);
+       headroom rows at g = 5
+   * - T14
+     - A static ring of one fixed path runs above 2 GHz.
+     - degrades the flow rows and CI time
+     - Not taken; the replica ring at code 31 is the measure.
+     - none needed
+   * - T15
+     - The supply testbench left out the logic's own switching, about
+       27 uA with the search's 31 flops on CLK_REF.
+     - blocks supply_current
+     - A latch-based clock gate (sg13g2_lgcp_1) stops the search's clock
+       after CAL_DONE. The supply testbench holds the thirteen flip-flops,
+       the gate and the ten clock buffers that stay on CLK_REF in the
+       routed netlist.
+     - supply_current at tt; logic_bench's gate checks; flow rows
+   * - T16
+     - At fast transistors, 85 C and 1.08 V the search ends at trim 0 and
+       code 0 reads 2.90 ns.
+     - blocks trim_range_slow at a crossing
+     - Not built. The trim law's span must grow by about 5%.
+     - listed in ``signoff/pending``
+   * - T17
+     - PULSE, A_FIRE and B_FIRE had no wire estimate.
+     - degrades delay_code0
+     - 5 fF on PULSE, A_FIRE, B_FIRE and on the chain's matching nets
+       (FIRE1, FIRE2, MID_DLY, A_OUT), and the target count re-set to 237.
+     - delay_code0 at five corners, top testbench
+   * - T18
+     - The trim DAC's range row read VNM, not the diode current that sets
+       the delay.
+     - degrades the trim range rows
+     - The row reads the VSTARVE diode's current. It reads 1.70 to 1.73,
+       under its 1.75, until the trim law is widened (T16).
+     - trim_current_range, listed in ``signoff/pending``
+
+7. Review of the fourth build's plan
+====================================
+
+The plan of the fourth build (revision, sections 10 to 16) was reviewed once
+before it was built, by a reviewer who had only the specification and the
+plan and worked by hand calculation. The plan was changed as its section 17
+says. The table below gives the faults found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - With VNG grounded at g = 0 and a one-unit diode at g/8 Iu, VNG must
+       slew 0.35 V on 0.26 uA, 0.8 to 2.3 us, longer than the 560 ns left
+       before CAL_DONE.
+     - blocks delay_code31 at g = 2 corners
+     - The VNG diode holds eight units fed with g Iu, and nothing pulls VNG
+       down at g = 0.
+     - gain_dac configuration, row settle_pct (at most 0.0018%)
+   * - G2
+     - The gain array and generator draw 10 to 16 uA at code 31 and g = 1,
+       more than the 6.8 uA left under 250 uA at trim 63.
+     - blocks supply_current
+     - The row is taken in the state calibration leaves at tt (trim and
+       gain of the top testbench at tt, three trim codes added), with the
+       logic's free-running cells.
+     - supply_current at tt
+   * - G3
+     - A 15% wider starving device leaves about 2 mV of margin at g = 5,
+       trim 63, ss_cold.
+     - blocks headroom_starve
+     - 1.3 times wider starving device, switch and diode.
+     - headroom rows at ss_cold, g = 5 (11.1 mV, 56.0 mV, 90.2 mV)
+   * - G4
+     - The thresholds assumed a constant 58 ps step, while the step falls
+       with the current, so code 31 drifted up to 1.078 ns.
+     - degrades delay_code31
+     - The thresholds come from the chain's code-31 delay at each gain and
+       the ring's period at five corners (design note 41).
+     - delay_code31 at five corners and at the crossings
+   * - G5
+     - A clock gate whose enable leaves out reset keeps the gated
+       registers at X in Icarus.
+     - blocks logic_reset
+     - The enable holds the synchronised reset, and every gated register
+       resets asynchronously.
+     - logic_reset
+   * - G6
+     - The plan's gain current at g = 5 was 22.7 uA, not 65 uA.
+     - cosmetic
+     - Corrected in the plan's section 17.
+     - none needed
+   * - G7
+     - A schematic gain array leaves the code-31 row off the extracted
+       layout.
+     - blocks delay_code31 (extracted)
+     - The gain array is drawn as a leaf of its own with DRC, LVS and its
+       own rows, and simulated from its extraction.
+     - gain_dac configuration; every deck of the range gate's
+       configuration

@@ -13,7 +13,9 @@ inverter cells whose starving current is a fixed base current plus five
 binary-weighted switched currents of one split starving device. At reset a
 successive-approximation search sets a 6-bit trim of the master current so
 that a replica ring oscillator, built from copies of every element of the
-delay path, runs at the period that corresponds to 3.0 ns at code 0. A
+delay path, runs at the period that corresponds to 3.0 ns at code 0. One
+window of the ring at code 31 then measures the gate speed and sets a gain
+of 1 + g/8 on the switched currents, so that code 31 lands near 1.0 ns. A
 recalibration request reruns the search, for example after a change of
 temperature. A real-number SystemVerilog model of the core, fitted to the
 extracted circuit at each corner, serves system simulation and the long
@@ -21,9 +23,9 @@ mismatch records.
 
 ```
 IREF 10 uA -> bias_mirror -> trim_dac (6 b) -> code_dac (base + 31 units) -> VSTARVE
-                                 ^ trim[5:0]                                   |
+                                 ^ trim[5:0]   gain_dac (31 units x g/8) ---->|
 CLK_REF, CAL_REQ -> rangegate_cal (SAR) <- RING_CLK <- ring cells A, B <-------+
-                     | dac_code[4:0], ring_en          (starved_quad)          |
+                     | dac_code[4:0], gain[2:0], ring_en (starved_quad)       |
 CODE[4:0] -----------+                                                         v
 TRIG (50 ohm) -> in_buffer -> chain cells 1, 2 (starved_quad) -> out_buffer -> OUT (60 fF)
 ```
@@ -101,10 +103,11 @@ blocks extracted.
 ## Using the IP
 
 The IP may be triggered from 75 ns after the rising edge of CAL_DONE, which
-comes 182 reference cycles after RST_N is released. A trigger must stay low for
+comes 182 reference cycles after RST_N is released. CLK_REF must keep
+running after calibration, because CODE_IN is taken on its rising edges. A trigger must stay low for
 at least 4.0 ns and high for at least 2.0 ns, because a rising trigger re-arms
 the chain at once. A trigger may follow a one-code change by 100 ns, and a
-jump across the whole code range needs about 240 ns. TRIG must idle high
+jump across the whole code range needs 200 ns. TRIG must idle high
 while CAL_DONE is low. A rising CAL_REQ, raised while CAL_DONE is high,
 reruns the calibration: CAL_DONE falls about 3 reference cycles later and
 rises again 191 cycles (3.8 us) after the request. The datasheet gives the
@@ -124,7 +127,7 @@ signed off; `SIGNOFF OPEN` means that every failure stands in
 |---|---|
 | `make run` | the main job: builds the logic, runs the whole circuit at typical (reset, calibration with the logic acting, then the code sweep) and prints the delay against code |
 | `make test` | the tests: pytest on the measurement code, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make layout` | builds the GDS of the code DAC and of the four starved cells in `build/layout/`, which `make run` and `make test` also do |
+| `make layout` | builds the GDS of the code DAC, the gain array and the four starved cells in `build/layout/`, which `make run` and `make test` also do |
 | `make records` | outside CI: runs the model bench at five corners and the mismatch runs at tt, then rewrites the model's long records (`doc/records.rst`) and the logic testbench's parameter sets (`tb/params/`) |
 | `make datasheet` | rewrites the datasheet's characteristics and plots from a sign-off run and a run of the model bench |
 
@@ -136,7 +139,7 @@ calls `make test`.
 | folder | content |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, the analog core and the top |
-| `layout/` | the layout scripts of the code DAC and the four starved cells (KLayout, the kit's PCells) and their pictures' scripts |
+| `layout/` | the layout scripts of the code DAC, the gain array and the four starved cells (KLayout, the kit's PCells) and their pictures' scripts |
 | `rtl/`, `tb/` | the calibration logic, its d_cosim wrapper, its RTL testbenches and their model parameter sets |
 | `model/` | the real-number model of the analog core, its code sweep and its records testbench |
 | `records/` | the code DAC mismatch configuration that only `make records` runs |
