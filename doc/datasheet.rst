@@ -218,8 +218,8 @@ constant is about 44 ns at code 0 (DAC development bench, tt, schematic), so
 after 100 ns, about 2.3 time constants, what is left of a one-code step is
 under 1% of the current at code 0. A jump from code 31 to code 0 settles to
 within 1% of the code-0 current as listed below (code step testbench, a
-copy of the VSTARVE diode reading its current, trim 17, signoff sim at the
-commit that added it). The largest gain starts from 1.46 times the code-31
+copy of the VSTARVE diode reading its current, trim 17, signoff sim at
+1e641b3, whose deck equals the one that ran). The largest gain starts from 1.46 times the code-31
 current and takes about 8 ns longer.
 
 ========= ============== ==============
