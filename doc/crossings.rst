@@ -104,9 +104,33 @@ ss_bcs        42    1.222     1.158     1.109     1.070     1.035     1.001
 ff_wcs        21    0.932     0.855     0.799     0.753     0.715     0.683
 ============= ===== ========= ========= ========= ========= ========= =========
 
-Typical silicon at 1.08 V needs g = 2 (1.010 ns) and sits at 1.125 ns without
-the gain. Every crossing has a gain that puts code 31 within 0.93 to
-1.07 ns, with one step on each side that still lies within 0.90 to 1.10 ns
-except g = 0 and g = 1 at tt_lv and ss_bcs. At ff_hot_lv the search runs out
-of trim at trim 0 (code 0 at 2.925 ns), the case of the trim range that
-stands in ``signoff/pending``.
+Typical silicon at 1.08 V sits at 1.125 ns without the gain and needs
+g = 2 (1.010 ns). At ff_hot_lv the chain-delay search runs out of trim at
+trim 0 (code 0 at 2.925 ns), the case of the trim range that stands in
+``signoff/pending``.
+
+6. Whole circuit with calibration acting
+========================================
+
+The whole-circuit testbench ran once at each crossing with the logic acting,
+through the same scratch configuration (signoff sim of the top testbench at
+bf99326, extracted code DAC, gain array and starved cells). Every crossing
+calibrated in 181.36 cycles, gave one output edge for every trigger and a
+monotonic sweep. The gain is not printed by the testbench, so the table gives
+the gain whose forced code-31 delay in section 5 lies nearest the measured
+one.
+
+============= =========== ============ ============ ============== =====
+Crossing      code 0 (ns) first (ns)   code 31 (ns) smallest fall  gain
+============= =========== ============ ============ ============== =====
+tt_lv         2.981       2.982        1.002        14.0 ps        2
+ss_cold_hv    3.040       3.030        1.003        16.7 ps        1
+ff_hot_lv     2.927       2.927        0.916        13.4 ps        1
+ss_bcs        2.906       2.909        0.976        10.2 ps        5
+ff_wcs        3.055       3.048        0.942        17.8 ps        0
+============= =========== ============ ============ ============== =====
+
+Code 0 holds 2.85 to 3.15 ns and code 31 holds 0.90 to 1.10 ns at every
+crossing. Code 31 misses the aim of 0.93 ns at ff_hot_lv by 14 ps, where
+the search has run out of trim and code 0 itself lies 2.4% short, so the
+fix is the wider trim law of the same pending row.

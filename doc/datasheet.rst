@@ -415,7 +415,9 @@ and 4 and their switches) lies below it. The leaf measures 5778 um2.
 
 Its configuration, ``signoff/gain_dac.toml``, gives zero DRC errors and an
 LVS match, and its testbench holds three rows at the five corners on the
-extracted leaf: the current rises at every gain step, it settles within
+extracted leaf. The range gate's own testbenches simulate the gain array's
+schematic, because its extraction took the whole-circuit testbench from
+about 45 to about 80 minutes a corner. The three rows are: the current rises at every gain step, it settles within
 0.5% in the 680 ns between the gain decision and CAL_DONE, and it stays under
 1 uA at gain 0 (447 nA at ff_hot, the units' own leakage at 85 C).
 

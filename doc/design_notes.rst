@@ -706,3 +706,24 @@ root buffer, two leaf buffers and one load buffer, which draw 20.9 uA with
 the gate and the flip-flops (ngspice on the supply testbench's clock cells
 alone, tt). The flow still closes with 0.125 ns of setup slack, 0.086 ns of
 hold slack and no routing violation.
+
+43. Time of the sign-off run with the gain array
+================================================
+
+With the gain array extracted in every deck, a clean-clone ``.ci/run`` at
+4aab88e had run 58 minutes when its five whole-circuit testbenches had
+reached about 48 CPU minutes each, against about 45 minutes a corner for the
+third build, and the rest of the specification check still waited for
+cores. It was stopped there. The whole-circuit testbench cut at 1 us at tt
+took 586 s on the third build (0dcc4e7), 650 s on the fourth with the gain
+array on its schematic and over 720 s with it extracted (signoff sim, one
+run a variant, five at once on 8 cores). The extracted gain array holds 125
+devices, one a finger, and 151 capacitors.
+
+The range gate's and the recalibration's configurations therefore simulate
+the gain array's schematic, while its own configuration keeps it drawn, with
+DRC, LVS and its rows on the extraction. The whole-circuit testbench with the
+gain array extracted gave code 31 at 0.985 ns (ss_cold) and 0.977 ns
+(ss_hot) in the signoff sim at bf99326, so the schematic view is not what
+meets the row. The item stands in ``signoff/pending`` until the sign-off run
+has the time for it.

@@ -699,6 +699,8 @@ says. The table below gives the faults found.
        layout.
      - blocks delay_code31 (extracted)
      - The gain array is drawn as a leaf of its own with DRC, LVS and its
-       own rows, and simulated from its extraction.
-     - gain_dac configuration; every deck of the range gate's
-       configuration
+       own rows on its extraction. The range gate's decks simulate its
+       schematic for CI time (design note 43).
+     - gain_dac configuration; top testbench with the gain array
+       extracted at ss_cold and ss_hot (signoff sim at bf99326); listed in
+       ``signoff/pending``
