@@ -345,8 +345,9 @@ against the 3% limit. At ss_cold the error climbs from -1.3% at code 0 to
 
 .. image:: plots/records.png
 
-The yield at the slow corners is zero because code 31 lies at 1.21 to
-1.24 ns there, the miss of the delay_code31 row. ``make records`` repeats
+These records come from the third build, before the gain of the switched
+units. Its yield at the slow corners is zero because code 31 lay at 1.21 to
+1.24 ns there. They are not yet regenerated for the fourth build. ``make records`` repeats
 the transistor runs and rewrites these records and the parameter files.
 
 7. Code DAC layout
@@ -474,26 +475,18 @@ codes. The drawn blocks have configurations of their own with DRC, LVS and
 their own rows (sections 7 and 8). The crossings outside the five corners
 are in the crossings document.
 
-The whole-circuit testbench gave the figures below at the five corners
-(|run|, extracted core). The calibrated trim is chosen by the logic in each
-run.
+The whole-circuit testbench gave the figures below at the five corners. The
+ss_cold and ss_hot rows come from a signoff sim at bf99326 with the gain
+array extracted, the others from a signoff sim at b449cab with the gain
+array on its schematic. The calibrated trim and gain are chosen by the logic
+in each run.
 
-========= ============ ============= ============= ==================
-Corner    cal cycles   code 0 (ns)   code 31 (ns)  smallest fall (ps)
-========= ============ ============= ============= ==================
-ss_cold   181.36       2.930         1.203         14.59
-ss_hot    181.36       2.917         1.192         15.52
-tt        181.36       3.046         1.065         17.96
-ff_cold   181.36       3.080         0.978         17.99
-ff_hot    181.36       3.072         0.953         18.50
-========= ============ ============= ============= ==================
+DATASHEET_TABLE
 
-Code 0 meets its limits of 2.85 to 3.15 ns at every corner. Code 31 misses
-its upper limit of 1.10 ns at ss_cold and ss_hot (design notes 10 and 26).
-No trigger lost its output edge. The testbench runs at reltol = 1e-3. A run
-at ss_cold at 1e-4 gave code 0 at 2.929 ns and code 31 at 1.205 ns, within
-0.2% of the table (signoff sim at 96eb5b3 with reltol changed in a copy of
-the deck).
+Code 0 meets its limits of 2.85 to 3.15 ns and code 31 its limits of 0.90
+to 1.10 ns at every corner, and no trigger lost its output edge. The first
+trigger comes 78 ns after CAL_DONE. The crossings with calibration acting are
+in the crossings document. The testbench runs at reltol = 1e-3.
 
 The logic has a self-checking testbench around the real-number model at
 the five corners' parameter sets and at two sets for the extremes of the
@@ -501,7 +494,10 @@ mismatch run. It checks that the search ends on the trim that brackets the
 target, that CAL_DONE rises on its cycle after RING_EN has fallen, that
 DAC_CODE follows CODE_IN afterwards, and the recalibration handshake of
 section 4.2, including a second search after a 5% step of the model's
-charge. The recalibration is also run once on the whole circuit at tt
+charge. It checks the gain against the thresholds from the gain window's
+count, with a case placed on each threshold, and that the clock gate holds
+the search's registers still after CAL_DONE while DAC_CODE follows CODE_IN.
+The recalibration is also run once on the whole circuit at tt
 (section 4.2), with its own rows. A reset test in Icarus fails on any unknown output, with CAL_REQ low
 and high through reset. The stock OpenROAD flow routes the logic and times
 it at the kit's slow and fast corners with a 5% derate, with RING_CLK
@@ -518,5 +514,9 @@ must fail LVS in the code DAC's configuration, and a ring counter on the
 wrong edge must fail the logic testbench.
 
 The rows not met and the parts not built stand in ``signoff/pending`` with
-their best figures. At this build they are code 31 at the slow corners, and
-the spread of the ring overhead E, an aim of the project's own.
+their best figures. At this build they are the trim DAC's range read at the
+VSTARVE diode and the trim range at fast transistors, 85 C and 1.08 V (both
+wait for a wider trim law), the model's 1/I^2 term, the gain array's
+extraction in the range gate's decks, the spread of the ring overhead E, and
+runs not yet made (the gains over the mismatch samples, a supply change after
+calibration, a trigger train through calibration).

@@ -32,73 +32,44 @@ TRIG (50 ohm) -> in_buffer -> chain cells 1, 2 (starved_quad) -> out_buffer -> O
 
 ## Results
 
-The third build has the four starved cells and the code DAC drawn, extracted
-and put back, so every deck of the sign-off simulates their extracted
-netlists, with the bias path, the trim DAC and the buffers on the schematic.
-The table below comes from `bash .ci/run` on a clean clone at 198d570, where
-`signoff run` printed SIGNOFF OPEN for the range gate (every failed item is
-listed in `signoff/pending`) and SIGNOFF PASS for the recalibration, the
-code DAC and the starved cells. The recalibration rows are judged in their
-own configuration, `signoff/recalibration.toml`. signoff labels each figure
-by its least drawn block, so rows that simulate the extracted cells beside
-schematic blocks read "on the schematic".
+The fourth build adds a gain of 1 + g/8 on the 31 switched units, set at
+calibration from one window of the replica ring at code 31, and closes code
+31 at the slow corners. The code DAC, the gain array and the four starved
+cells are drawn. The range gate's decks simulate the code DAC and the starved
+cells from their extracted layouts and the gain array from its schematic
+(design note 43), with the bias path, the trim DAC and the buffers on the
+schematic. signoff labels each figure by its least drawn block, so these
+figures read "on the schematic".
 
-| Row | Limit | Worst figure | Corner | Status |
+The whole-circuit testbench (reset, calibration with the logic acting, a
+first trigger 78 ns after CAL_DONE and the 32-code sweep) gave the figures
+below. The rows ss_cold and ss_hot come from a signoff sim at bf99326 with
+the gain array extracted, the others from a signoff sim at b449cab.
+
+RESULTS_TABLE
+
+The other figures of this build, each from a signoff sim of one testbench:
+
+| Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| function_typical | at most 0 | 0 | tt | met |
-| function | at most 0 | 0 | five corners | met |
-| delay_code0 | at least 2.85, at most 3.15 | 2.9174 ns (3.0797 ns at ff_cold) | ss_hot | met |
-| cal_cycles | at most 200 | 181.36 cycles | five corners | met |
-| monotonic | at least 0 | 14.592 ps | ss_cold | met |
-| delay_code31 | at least 0.9, at most 1.1 | 1.2026 ns (0.9527 ns at ff_hot) | ss_cold | missed at ss_cold and ss_hot, pending |
-| trim_step | at most 1 | 0.89094 % | ss_hot | met |
-| trim_range_slow | at least 3 | 3.0932 ns | ff_hot | met |
-| trim_range_fast | at most 3 | 2.8671 ns | ss_cold | met |
-| count_resolution | at least 1 | 1.1135 | ss_cold | met |
-| ring_startup | at most 100 | 39.858 ns | ff_cold | met |
-| jitter | at most 8 | 4.5419 ps | ff_hot | met (estimate from .noise) |
-| jitter_stretch | at most 4 | 4.5419 ps | ff_hot | missed (stretch) |
-| mismatch | at most 0.015 | 0.011293 | tt, 30 samples | met |
-| drift_stretch | at most 3 | 5.1464 % | ss_cold | missed (stretch) |
-| supply_current | at most 250 | 243.23 uA | tt | met |
-| model_agreement | at most 3 | 2.1297 % (0.27 to 0.77 % at the other corners) | ss_cold | met (model against the extracted core) |
-| logic_bench | at most 0 | 0 | - | met |
-| logic_reset | at most 0 | 0 | - | met |
-| flow_setup | at least 0 | 0.0873 ns | flow corners | met |
-| flow_hold | at least 0 | 0.1131 ns | flow corners | met |
-| flow_violations | at most 0 | 0 | - | met |
-| recal_delay_code0 | at least 2.85, at most 3.15 | 3.0405 ns | tt | met |
-| recal_trim_step | at most 1 | 0 | tt | met |
-| recal_cycles | at most 192 | 190.61 cycles | tt | met |
-| recal_acknowledge | at most 4 | 2.6075 cycles | tt | met |
-| recal_function | at most 0 | 0 | tt | met |
-| headroom_starve | at least 0 | 46.146 mV | ss_cold | met |
-| headroom_switch | at most 100 | 58.814 mV | ss_cold | met |
-| headroom_dac | at least 50 | 90.155 mV | ss_cold | met |
-| mismatch_ss_cold | at most 0.015 | 0.012011 | ss_cold, 30 samples | met |
-| trim_current_step | at most 0.95 | 0.92856 % | tt | met |
-| trim_current_range | at least 1.75 | 1.7719 | ff_hot | met |
-| trim_monotonic | at most 0 | 0 | five corners | met |
-| trim_settle_lsb | at most 0.2 | 0.064708 LSB | ss_hot | met |
+| supply_current | at most 250 uA | 218.4 uA, with the logic's free-running cells | tt, trim 20, gain 1 | bf99326 with the two-drive clock tree |
+| headroom_starve / switch / dac | at least 0 / at most 100 / at least 50 mV | 11.1 / 56.0 / 90.2 mV | ss_cold, gain 5, trim 63 | 8e6165c |
+| trim_current_range | at least 1.75 | 1.7007 (diode current) | ff_hot | 1e641b3, missed, pending |
+| gain array, own rows | see `signoff/gain_dac.toml` | SIGNOFF PASS, off current 447 nA at ff_hot | five corners | 8e6165c |
+| starved cells, path ratio | 0.98 to 1.02 | 0.99977 to 0.99979, SIGNOFF PASS | five corners | 8e6165c |
+| code DAC DNL, 30 samples | at most 0.5 LSB | 0.320 LSB | tt | 8e6165c (code DAC unchanged since 0dcc4e7) |
+| flow | no negative slack, no violation | setup 0.125 ns, hold 0.086 ns, 0 violations | slow, fast | bf99326 flow configuration |
+| logic testbench, reset test | 0 failures, 0 unknowns | 0, 0 | seven parameter sets | bf99326 |
 
-The four planted faults were all caught in the same run: the trim segment
-short, the code DAC's largest weight at half its units and the counter edge
-in this configuration, and the swapped DAC bits in the code DAC's layout. The code DAC's DNL is at most 0.101 LSB (ss_cold) and the starved
-cells' path ratio is 0.99977 to 0.99979 at the five corners.
-
-In the same run `make test` took 4481 s on 8 cores, against 7471 s at
-258ef3b, where the recalibration testbench still stood in the range gate's
-configuration and signoff started it only after the whole-circuit
-testbenches (design note 37). The range gate's specification check took
-3620 s and its planted faults 849 s after it. The recalibration's
-configuration, started beside it, took 4398 s, so the two end within a
-minute of each other. The whole-circuit testbench took 45 to 49 minutes a
-corner with nine simulations sharing the cores, almost all of it in the
-3.6 us of running ring during calibration (design note 33). On a machine
-with 2 cores the run would take about three times as long, an estimate that
-was not run. The CI runs over its aim of 30 minutes because every ring
-period of the calibration is simulated at transistor level with the drawn
-blocks extracted.
+No complete `.ci/run` of this build was made. A clean-clone run at 4aab88e,
+with the gain array extracted in every deck, was stopped after 58 minutes,
+when its whole-circuit testbenches had used about 48 CPU minutes of the
+roughly 80 that each needs (design note 43). With the gain array on its
+schematic the whole-circuit testbench costs about 11% more than the third
+build's, whose CI run took 5142 s, so `make test` is estimated at about
+95 minutes on 8 cores, over the aim of 30 minutes and inside the limit of
+two hours. That is an estimate from the 1 us cuts of design note 43, not a
+measured run. Every row not met stands in `signoff/pending`.
 
 ## Using the IP
 
