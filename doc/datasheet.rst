@@ -475,13 +475,21 @@ codes. The drawn blocks have configurations of their own with DRC, LVS and
 their own rows (sections 7 and 8). The crossings outside the five corners
 are in the crossings document.
 
-The whole-circuit testbench gave the figures below at the five corners. The
-ss_cold and ss_hot rows come from a signoff sim at bf99326 with the gain
-array extracted, the others from a signoff sim at b449cab with the gain
-array on its schematic. The calibrated trim and gain are chosen by the logic
+The whole-circuit testbench gave the figures below at the five corners
+(signoff sim at b449cab, gain array on its schematic). With the gain array
+extracted, the signoff sim at bf99326 gave code 31 at 0.985 ns (ss_cold) and
+0.977 ns (ss_hot). The calibrated trim and gain are chosen by the logic
 in each run.
 
-DATASHEET_TABLE
+========= ============ ============= ============= ============= ==================
+Corner    cal cycles   code 0 (ns)   first (ns)    code 31 (ns)  smallest fall (ps)
+========= ============ ============= ============= ============= ==================
+ss_cold   181.36       2.913         2.915         0.985         12.09
+ss_hot    181.36       2.914         2.914         0.976         12.01
+tt        181.36       3.018         3.014         0.976         16.41
+ff_cold   181.36       3.076         3.069         0.967         18.52
+ff_hot    181.36       3.076         3.069         0.938         18.23
+========= ============ ============= ============= ============= ==================
 
 Code 0 meets its limits of 2.85 to 3.15 ns and code 31 its limits of 0.90
 to 1.10 ns at every corner, and no trigger lost its output edge. The first

@@ -43,10 +43,17 @@ figures read "on the schematic".
 
 The whole-circuit testbench (reset, calibration with the logic acting, a
 first trigger 78 ns after CAL_DONE and the 32-code sweep) gave the figures
-below. The rows ss_cold and ss_hot come from a signoff sim at bf99326 with
-the gain array extracted, the others from a signoff sim at b449cab.
+below (signoff sim of the top testbench at b449cab, five corners at once).
+With the gain array extracted, the signoff sim at bf99326 gave code 31 at
+0.985 ns (ss_cold) and 0.977 ns (ss_hot) and code 0 at 2.913 and 2.914 ns.
 
-RESULTS_TABLE
+| Corner | cal cycles | code 0 (ns) | first trigger (ns) | code 31 (ns) | smallest fall (ps) | edge errors |
+|---|---|---|---|---|---|---|
+| ss_cold | 181.36 | 2.913 | 2.915 | 0.985 | 12.09 | 0 |
+| ss_hot | 181.36 | 2.914 | 2.914 | 0.976 | 12.01 | 0 |
+| tt | 181.36 | 3.018 | 3.014 | 0.976 | 16.41 | 0 |
+| ff_cold | 181.36 | 3.076 | 3.069 | 0.967 | 18.52 | 0 |
+| ff_hot | 181.36 | 3.076 | 3.069 | 0.938 | 18.23 | 0 |
 
 The other figures of this build, each from a signoff sim of one testbench:
 
