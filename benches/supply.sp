@@ -12,10 +12,11 @@ VDD  vdd 0 {vdd}
 IREF vdd iref 10u
 
 * ---------------------------------------------------------------- trim 20, code 31, gain 1, ring off
-* The state that calibration leaves at tt: trim 17 and gain 1 in the
-* whole-circuit testbench, with three trim codes added for mismatch. Gain 1
-* is the largest that a tt part takes, because the threshold to gain 2 lies
-* 7% away in ring period. The drivers are the logic's own buffers.
+* The state that calibration leaves at tt: the chain-delay search of the
+* gain testbench ends at trim 18, and tt takes gain 1. Two trim codes are
+* added for mismatch. Gain 1 is the largest that a tt part takes, because
+* the threshold to gain 2 lies 7% away in ring period. The drivers are the
+* logic's own buffers.
 XBT5 trim5 0   vdd 0 sg13g2_buf_2
 XBT4 trim4 vdd vdd 0 sg13g2_buf_2
 XBT3 trim3 0   vdd 0 sg13g2_buf_2

@@ -274,8 +274,8 @@ It is taken at the trim where a search on the chain's own code-0 delay ends,
 not after the ring's search.
 
 The supply current is taken in the state that calibration leaves at tt,
-trim 20 and gain 1 (three trim codes above the whole-circuit testbench's
-trim at tt), with code 31, a 20 MHz trigger and the ring off. The reference
+trim 20 and gain 1 (two trim codes above the trim of the gain testbench's
+chain-delay search at tt), with code 31, a 20 MHz trigger and the ring off. The reference
 clock runs into the logic's cells that stay on CLK_REF after calibration,
 taken from the routed netlist and simulated on transistors: the clock input
 buffer, the clock tree, the clock gate and thirteen flip-flops.

@@ -666,7 +666,7 @@ says. The table below gives the faults found.
        more than the 6.8 uA left under 250 uA at trim 63.
      - blocks supply_current
      - The row is taken in the state calibration leaves at tt (trim and
-       gain of the top testbench at tt, three trim codes added), with the
+       gain at tt, two trim codes above the chain-delay search's trim 18), with the
        logic's free-running cells.
      - supply_current at tt
    * - G3
