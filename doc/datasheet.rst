@@ -27,7 +27,8 @@ of the ring at code 31 then measures the gate speed, and the gain is set
 from it, so that code 31 lands near 1.0 ns at every corner. The ring is then
 stopped and the chain serves the user's code. A recalibration can be
 requested at any time after the first one, for example after a change of
-temperature.
+temperature or of the supply, and the calibration holds only at the supply
+at which it ran (section 4.2).
 
 The blocks and their signals are shown below.
 
@@ -79,6 +80,10 @@ Trigger source       50 ohm, 50 ps edges
 Output load          60 fF
 ==================== ================================================
 
+VDD may lie anywhere in its range, but the calibration holds only at the
+supply at which it ran. A change of VDD after calibration moves the delay,
+so CAL_REQ must be raised after any change of supply (section 4.2).
+
 4. Operation
 ============
 
@@ -129,6 +134,13 @@ inside a count window can move the count.
 
 4.2 Recalibration
 -----------------
+
+The calibration holds at the supply at which it ran. At a held trim, gain
+and code the delay depends on VDD, most strongly at slow transistors, where a
+move of VDD across its range after calibration takes the delays at codes 0
+and 31 beyond their limits. CAL_REQ must therefore be raised after any change
+of supply, once VDD has settled at its new value, as after a change of
+temperature.
 
 A rising edge on CAL_REQ starts a new calibration once CAL_DONE has been high
 for two reference cycles. CAL_REQ passes through a two-flip-flop
@@ -246,6 +258,12 @@ opens again on a request that is taken, and while RST_N is low.
 
 5. Characteristics
 ==================
+
+The table below is generated from the CI run that it names, which ran the
+third build, before the gain of the switched units and the wider starving
+devices. Its rows for the code-31 delay and the supply current are
+superseded: the present build's delays after calibration are in section 9,
+and its supply current is in the README's results.
 
 .. include:: characteristics.rst
 
@@ -526,5 +544,10 @@ their best figures. At this build they are the trim DAC's range read at the
 VSTARVE diode and the trim range at fast transistors, 85 C and 1.08 V (both
 wait for a wider trim law), the model's 1/I^2 term, the gain array's
 extraction in the range gate's decks, the spread of the ring overhead E, and
-runs not yet made (the gains over the mismatch samples, a supply change after
-calibration, a trigger train through calibration).
+runs not yet made (the gains over the mismatch samples, a trigger train
+through calibration). A supply change after calibration is a case that
+fails: calibrated at one end of 1.08 to 1.32 V and run at the other, the
+delays at codes 0 and 31 leave their limits at slow transistors and -20 C,
+so a recalibration is required after a supply change (section 4.2). No
+testbench of the project runs that case yet, so it stands in
+``signoff/pending`` until one gives its figure.

@@ -635,6 +635,12 @@ covers each. Where a fix is not built yet, the finding stands in
      - The row reads the VSTARVE diode's current. It reads 1.70 to 1.73,
        under its 1.75, until the trim law is widened (T16).
      - trim_current_range, listed in ``signoff/pending``
+   * - T19
+     - Calibrated at one supply end, run at the other: codes 0 and 31
+       leave their limits at slow transistors, -20 C.
+     - degrades the datasheet
+     - Datasheet and README require CAL_REQ after a supply change.
+     - listed in ``signoff/pending``
 
 7. Review of the fourth build's plan
 ====================================

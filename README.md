@@ -17,9 +17,9 @@ delay path, runs at the period that corresponds to 3.0 ns at code 0. One
 window of the ring at code 31 then measures the gate speed and sets a gain
 of 1 + g/8 on the switched currents, so that code 31 lands near 1.0 ns. A
 recalibration request reruns the search, for example after a change of
-temperature. A real-number SystemVerilog model of the core, fitted to the
-extracted circuit at each corner, serves system simulation and the long
-mismatch records.
+temperature or of the supply. A real-number SystemVerilog model of the core,
+fitted to the extracted circuit at each corner, serves system simulation and
+the long mismatch records.
 
 ```
 IREF 10 uA -> bias_mirror -> trim_dac (6 b) -> code_dac (base + 31 units) -> VSTARVE
@@ -88,9 +88,12 @@ the chain at once. A trigger may follow a one-code change by 100 ns, and a
 jump across the whole code range needs 200 ns. TRIG must idle high
 while CAL_DONE is low. A rising CAL_REQ, raised while CAL_DONE is high,
 reruns the calibration: CAL_DONE falls about 3 reference cycles later and
-rises again 191 cycles (3.8 us) after the request. The datasheet gives the
-pins, the calibration sequence, the recalibration handshake, the model and
-its long records.
+rises again 191 cycles (3.8 us) after the request. The calibration holds
+only at the supply at which it ran: a change of VDD after calibration moves
+the delay, at slow transistors beyond the limits of codes 0 and 31 for a move
+across the supply range, so CAL_REQ must be raised after any change of
+supply, once VDD has settled. The datasheet gives the pins, the calibration
+sequence, the recalibration handshake, the model and its long records.
 
 ## Commands
 
