@@ -259,12 +259,6 @@ opens again on a request that is taken, and while RST_N is low.
 5. Characteristics
 ==================
 
-The table below is generated from the CI run that it names, which ran the
-third build, before the gain of the switched units and the wider starving
-devices. Its rows for the code-31 delay and the supply current are
-superseded: the present build's delays after calibration are in section 9,
-and its supply current is in the README's results.
-
 .. include:: characteristics.rst
 
 The delay against code after calibration at the five corners is plotted

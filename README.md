@@ -68,15 +68,16 @@ The other figures of this build, each from a signoff sim of one testbench:
 | flow | no negative slack, no violation | setup 0.125 ns, hold 0.086 ns, 0 violations | slow, fast | bf99326 flow configuration |
 | logic testbench, reset test | 0 failures, 0 unknowns | 0, 0 | seven parameter sets | bf99326 |
 
-No complete `.ci/run` of this build was made. A clean-clone run at 4aab88e,
-with the gain array extracted in every deck, was stopped after 58 minutes,
-when its whole-circuit testbenches had used about 48 CPU minutes of the
-roughly 80 that each needs (design note 43). With the gain array on its
-schematic the whole-circuit testbench costs about 11% more than the third
-build's, whose CI run took 5142 s, so `make test` is estimated at about
-95 minutes on 8 cores, over the aim of 30 minutes and inside the limit of
-two hours. That is an estimate from the 1 us cuts of design note 43, not a
-measured run. Every row not met stands in `signoff/pending`.
+A clean-clone `.ci/run` at ee1780d, whose circuits, benches and logic are
+this build's, took 7335 s for `make test` on 8 cores. The range gate's
+configuration took 6235 s for its rows and then 1081 s for its three planted
+faults, and the recalibration testbench ran 7160 s beside it. That is over
+the aim of 30 minutes and over the two-hour limit of a CI run. The CI run at
+9db0da4, of the same circuits, took 6128 s. In the run at ee1780d the
+whole-circuit testbench took 85 to 91 minutes a corner, the trim testbench
+37 to 46 minutes a corner, and they and the recalibration testbench set the
+time. The CI time stands in `signoff/pending` until it is cut, as does every
+row not met.
 
 ## Using the IP
 
