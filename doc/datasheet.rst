@@ -195,6 +195,12 @@ its own, gave 3.0406 ns and 3.0405 ns for the two code-0 delays, 1.8107 ns
 for the trigger in START and 2.6075 cycles for the acknowledge, and the
 other figures unchanged.
 
+The table and the calibration trace below are the third build's, before the gain
+of the switched units. The present build's recalibration rows are in the
+table of section 5 (CI run at ee1780d, extracted core): 3.015 ns at code 0
+after the recalibration, no trim change between the two calibrations, 190.6
+cycles from request to CAL_DONE and 2.608 cycles to the acknowledge.
+
 ============================================== ==============
 Figure                                         Value
 ============================================== ==============
@@ -349,6 +355,12 @@ The model's largest error against the transistor sweep is 0.41% at tt,
 against the 3% limit. At ss_cold the error climbs from -1.3% at code 0 to
 +2.1% at code 31, because the fixed delay grows with the current there
 (design note 35).
+
+The parameters and errors above are the third build's, before the gain of
+the switched units and the wider starving devices. The present build's
+model bench, in the CI run at ee1780d (model against the extracted core),
+gives a largest error of 0.48% at tt and 2.46% at most, at ss_cold and code
+31, as section 5's table and plot show.
 
 6.1 Long records
 ----------------
