@@ -12,6 +12,11 @@ Range gate recalibration testbench
 * The ring runs for two calibrations of 3.6 us and 3.8 us. Keep the 50 ps
 * step limit of the top testbench, which stopped on a time step too small
 * during the search without it.
+*
+* As in the top testbench, both calibrations run at trtol = 3 and the
+* triggers after each at trtol = 1. The run stops at 3.77 us, after the
+* first CAL_DONE, at 4.30 us, after the trigger that falls inside the
+* recalibration, and at 7.99 us, after the second CAL_DONE.
 
 * ---------------------------------------------------------------- supply and reference
 VDD  vdd 0 {vdd}
@@ -39,7 +44,20 @@ XDONE_LOAD done_sink cal_done vdd 0 sg13g2_buf_1
 .control
 save v(trig_source) v(out) v(cal_done) v(rst_n) v(cal_req)
 + v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
+set xtrtol=3
+stop when time > 3770n
 tran 1n 8090n 0 50p
+unset xtrtol
+delete all
+stop when time > 4300n
+resume
+set xtrtol=3
+delete all
+stop when time > 7990n
+resume
+unset xtrtol
+delete all
+resume
 set wr_singlescale
 set wr_vecnames
 wrdata recal.dat v(trig_source) v(out) v(cal_done) v(rst_n) v(cal_req)

@@ -13,6 +13,12 @@ Range gate whole-circuit testbench
 * testbench. reltol = 1e-3 saves about 40% of it, and at ss_cold moved
 * code 0 and code 31 by under 0.2% against 1e-4. Keep the 50 ps step limit:
 * without it the run stopped on a time step too small during the search.
+*
+* The logic's bridges make ngspice lower trtol from 7 to 1 for the whole
+* run. The calibration runs at trtol = 3, which takes about 30% fewer time
+* points on the ring and keeps its period within 0.11% of the trim
+* testbench's. The chain delay at 3 lies up to 0.84% low, so the run returns
+* to trtol = 1 at 3.77 us, after CAL_DONE and before the first trigger.
 
 * ---------------------------------------------------------------- supply and reference
 VDD  vdd 0 {vdd}
@@ -42,7 +48,12 @@ XDONE_LOAD done_sink cal_done vdd 0 sg13g2_buf_1
 
 .control
 save v(trig_source) v(out) v(cal_done) v(rst_n)
+set xtrtol=3
+stop when time > 3770n
 tran 1n 8640n 0 50p
+unset xtrtol
+delete all
+resume
 set wr_singlescale
 set wr_vecnames
 wrdata top.dat v(trig_source) v(out) v(cal_done) v(rst_n)
