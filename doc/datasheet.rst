@@ -197,9 +197,12 @@ other figures unchanged.
 
 The table and the calibration trace below are the third build's, before the gain
 of the switched units. The present build's recalibration rows are in the
-table of section 5 (CI run at ee1780d, extracted core): 3.015 ns at code 0
-after the recalibration, no trim change between the two calibrations, 190.6
-cycles from request to CAL_DONE and 2.608 cycles to the acknowledge.
+table of section 5 (CI run at 6ac2121, extracted core, calibrations at
+trtol = 3). That run gave 3.043 ns at code 0 after the reset calibration,
+0.983 ns at code 31, 1.792 ns for the trigger in START and 3.012 ns at code
+0 after the recalibration. The trim was 17 after the reset calibration and
+18 after the recalibration, one step, the most that its row allows. The
+request took 2.608 cycles to the acknowledge and 190.6 cycles to CAL_DONE.
 
 ============================================== ==============
 Figure                                         Value
@@ -358,7 +361,7 @@ against the 3% limit. At ss_cold the error climbs from -1.3% at code 0 to
 
 The parameters and errors above are the third build's, before the gain of
 the switched units and the wider starving devices. The present build's
-model bench, in the CI run at ee1780d (model against the extracted core),
+model bench, in the CI run at 6ac2121 (model against the extracted core),
 gives a largest error of 0.48% at tt and 2.46% at most, at ss_cold and code
 31, as section 5's table and plot show.
 
@@ -500,19 +503,22 @@ their own rows (sections 7 and 8). The crossings outside the five corners
 are in the crossings document.
 
 The whole-circuit testbench gave the figures below at the five corners
-(signoff sim at b449cab, gain array on its schematic). With the gain array
-extracted, the signoff sim at bf99326 gave code 31 at 0.985 ns (ss_cold) and
-0.977 ns (ss_hot). The calibrated trim and gain are chosen by the logic
-in each run.
+(CI run at 6ac2121, gain array on its schematic). Each calibration is
+simulated at trtol = 3 and every trigger at trtol = 1 (design note 44). The
+signoff sim at b449cab, all at trtol = 1, gave code 0 from 2.913 to 3.076 ns
+and code 31 from 0.938 to 0.985 ns, about one trim step away at four of the
+five corners. With the gain array extracted, the signoff sim at bf99326 gave
+code 31 at 0.985 ns (ss_cold) and 0.977 ns (ss_hot). The calibrated trim
+and gain are chosen by the logic in each run.
 
 ========= ============ ============= ============= ============= ==================
 Corner    cal cycles   code 0 (ns)   first (ns)    code 31 (ns)  smallest fall (ps)
 ========= ============ ============= ============= ============= ==================
 ss_cold   181.36       2.913         2.915         0.985         12.09
-ss_hot    181.36       2.914         2.914         0.976         12.01
-tt        181.36       3.018         3.014         0.976         16.41
-ff_cold   181.36       3.076         3.069         0.967         18.52
-ff_hot    181.36       3.076         3.069         0.938         18.23
+ss_hot    181.36       2.896         2.896         0.974         9.70
+tt        181.36       3.046         3.040         0.981         15.34
+ff_cold   181.36       3.061         3.054         0.961         18.65
+ff_hot    181.36       3.051         3.045         0.931         17.73
 ========= ============ ============= ============= ============= ==================
 
 Code 0 meets its limits of 2.85 to 3.15 ns and code 31 its limits of 0.90

@@ -727,3 +727,74 @@ gain array extracted gave code 31 at 0.985 ns (ss_cold) and 0.977 ns
 (ss_hot) in the signoff sim at bf99326, so the schematic view is not what
 meets the row. The item stands in ``signoff/pending`` until the sign-off run
 has the time for it.
+
+44. Truncation error during the calibrations
+============================================
+
+The clean-clone CI runs at ee1780d and 92856e8 took 7335 s and 7229 s for
+``make test``, over the two-hour limit of a CI run. The replica ring during
+the calibrations sets the cost of the whole-circuit and recalibration
+testbenches, and the recalibration testbench, one run of two calibrations,
+ran beside the whole specification check. The XSPICE bridges of the logic
+make ngspice lower the truncation-error factor trtol from 7 to 1 for the
+whole run, while the testbenches without logic run at 7.
+
+Running the whole deck at ``set xtrtol=7`` was tried first (signoff sim of
+the top testbench at 92856e8, five corners, and a copy of the deck that
+saves the trim and gain lines). It took 35 to 39 minutes a corner against 58
+minutes at tt for the unchanged deck, run beside it. At tt the calibration
+ended at trim 19 instead of 18, and code 0 came to 3.061 ns against
+3.018 ns. At ss_cold code 0 came to 2.896 ns against 2.913 ns in the CI run
+at ee1780d, and at ss_hot code 31 to 0.968 ns against 0.976 ns. On the trim
+testbench's deck at trim 19 and tt the ring period at trtol 7 and reltol 1e-3
+lay 0.84% above the reference of reltol 1e-4 without bridges, and 0.04% at
+trtol 1, so that setting is not taken.
+
+The trim testbench's deck, with one ADC bridge on RING_CLK so that XSPICE
+sets trtol, then gave the table below (ngspice on the decks that signoff
+wrote at 92856e8, a 20 ns chain run and a 95 ns ring run at each point).
+The reference runs at reltol 1e-4 without a bridge, as the trim testbench
+does, and the other settings at reltol 1e-3, as the whole-circuit testbench
+does. Ring points are the time points of the ring run.
+
+========= ===== ========= ============== ============== ===========
+Corner    Trim  trtol     Chain delay    Ring period    Ring points
+========= ===== ========= ============== ============== ===========
+tt        18    reference 3.0130 ns      3.34723 ns     7569
+tt        18    1         +0.20%         +0.005%        6746
+tt        18    3         -0.50%         -0.048%        4826
+tt        40    reference 2.5648 ns      2.88102 ns     8584
+tt        40    1         +0.15%         +0.060%        7564
+tt        40    3         -0.25%         -0.113%        5364
+ss_cold   18    reference 3.9141 ns      4.41035 ns     6319
+ss_cold   18    1         +0.11%         -0.028%        5752
+ss_cold   18    3         -0.81%         +0.052%        4066
+ss_cold   40    reference 3.3739 ns      3.85061 ns     6988
+ss_cold   40    1         -0.01%         +0.003%        6242
+ss_cold   40    3         -0.84%         -0.069%        4323
+========= ===== ========= ============== ============== ===========
+
+At trtol 3 the ring takes 28 to 31% fewer time points than at 1 and its
+period stays within 0.11% of the reference, while the chain delay lies up to
+0.84% low. ngspice reads xtrtol again on every resume of a transient, so
+both decks now stop after each CAL_DONE, clear xtrtol and resume at trtol 1.
+Each calibration runs at trtol 3 and every trigger is timed at trtol 1, as
+before. The whole-circuit testbench returns to 1 at 3.77 us, 38 ns after
+CAL_DONE and 40 ns before the first trigger. The recalibration testbench
+runs at 1 from 3.77 to 4.30 us, around its first triggers and the request,
+and from 7.99 us, after the second CAL_DONE.
+
+The clean-clone CI run at 6ac2121 took 6375 s for ``make test``, against
+7229 s at 92856e8. The range gate's rows took 5048 s and its planted faults
+1313 s after them, and the recalibration testbench took 5243 s beside them.
+The whole-circuit testbench took 56 to 62 minutes a corner, and every row
+held as before. The search's last decision fell the other way at four of
+the five corners, so code 0 moved by about one trim step (tt from 3.018 to
+3.046 ns, ss_hot 2.914 to 2.896 ns, ff_cold 3.076 to 3.061 ns, ff_hot
+3.076 to 3.051 ns) and ss_cold stayed at 2.913 ns. At tt the recalibration
+testbench's reset calibration ended at trim 17, where the unchanged deck
+ended at 18 (signoff sim at 92856e8 with the trim lines saved). One count of
+a window is 0.42% of the period, and where the ring's edges fall against a
+window's edges depends on the whole run before it, so the last decision at a
+corner can turn on a period change far smaller than a count. The recalibration moved the trim from 17 to 18,
+one step, the most that its row allows.

@@ -15,13 +15,13 @@ corners, but code 0 reaches 3.45 ns at ss_cold, code 31 spans 0.85 to
 1.29 ns and both ends of the trim range miss. Its schematic runs gave the
 figures below at trim 32 (codes 0 and 31).
 
-========= ======================= ============ ================= ===============
-Corner    ramp 50 ps after IN_B    trip         ramp time, cell 1 restoring stages
-========= ======================= ============ ================= ===============
-tt        0.245 and 0.351 V        0.59, 0.63 V 1.292, 0.327 ns   0.125, 0.084 ns
-ss_cold   0.125 and 0.202 V        0.57, 0.63 V 1.723, 0.500 ns   0.233, 0.128 ns
-ff_hot    0.351 and 0.483 V        0.63, 0.65 V 1.066, 0.237 ns   0.051, 0.055 ns
-========= ======================= ============ ================= ===============
+======= ===================== ============ ================= ================
+Corner  ramp 50 ps after IN_B trip         ramp time, cell 1 restoring stages
+======= ===================== ============ ================= ================
+tt      0.245 and 0.351 V     0.59, 0.63 V 1.292, 0.327 ns   0.125, 0.084 ns
+ss_cold 0.125 and 0.202 V     0.57, 0.63 V 1.723, 0.500 ns   0.233, 0.128 ns
+ff_hot  0.351 and 0.483 V     0.63, 0.65 V 1.066, 0.237 ns   0.051, 0.055 ns
+======= ===================== ============ ================= ================
 
 The step at the start of the ramp comes from the precharge device of the
 node between the starving device and the pull-up switch (MID), which is still
@@ -306,17 +306,17 @@ the settle phases shrink where the trim step is small. The settle error
 measured after 8 cycles is 0.065 LSB for a 16-code step (trim_settle_lsb,
 ss_hot), and each cycle less multiplies it by about exp(20 ns / 40 ns) = 1.65.
 
-====== ================== ====== ====== ======== ======
-Phase  step before it      settle window decision cycles
-====== ================== ====== ====== ======== ======
-bit 5  reset or START      8      20     1        29
-bit 4  16 codes            7      20     1        28
-bit 3  8 codes             6      20     1        27
-bit 2  4 codes             6      20     1        27
-bit 1  2 codes             6      20     1        27
-gain   code 0 to 31        1      6      0        7
-bit 0  code 31 to 0        8      20     1        29
-====== ================== ====== ====== ======== ======
+===== ============== ====== ====== ======== ======
+Phase step before it settle window decision cycles
+===== ============== ====== ====== ======== ======
+bit 5 reset or START 8      20     1        29
+bit 4 16 codes       7      20     1        28
+bit 3 8 codes        6      20     1        27
+bit 2 4 codes        6      20     1        27
+bit 1 2 codes        6      20     1        27
+gain  code 0 to 31   1      6      0        7
+bit 0 code 31 to 0   8      20     1        29
+===== ============== ====== ====== ======== ======
 
 The phases sum to 174 cycles as before, so the reset calibration stays at
 182 cycles and the recalibration at about 191 (limits 200 and 192). The

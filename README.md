@@ -43,17 +43,24 @@ figures read "on the schematic".
 
 The whole-circuit testbench (reset, calibration with the logic acting, a
 first trigger 78 ns after CAL_DONE and the 32-code sweep) gave the figures
-below (signoff sim of the top testbench at b449cab, five corners at once).
-With the gain array extracted, the signoff sim at bf99326 gave code 31 at
-0.985 ns (ss_cold) and 0.977 ns (ss_hot) and code 0 at 2.913 and 2.914 ns.
+below in the CI run at 6ac2121, where each calibration is simulated at
+trtol = 3 and every trigger at trtol = 1 (design note 44). The signoff sim
+at b449cab, all at trtol = 1, gave code 0 from 2.913 to 3.076 ns and code 31
+from 0.938 to 0.985 ns. Code 0 moved by 0.5 to 0.9% at four corners and not
+at ss_cold, about one trim step, because the search's last decision fell the
+other way there. At tt the reset calibration of the recalibration testbench
+ended at trim 17, where the whole-circuit testbench all at trtol = 1 ended
+at 18 (signoff sim at 92856e8). With the
+gain array extracted, the signoff sim at bf99326 gave code 31 at 0.985 ns
+(ss_cold) and 0.977 ns (ss_hot) and code 0 at 2.913 and 2.914 ns.
 
 | Corner | cal cycles | code 0 (ns) | first trigger (ns) | code 31 (ns) | smallest fall (ps) | edge errors |
 |---|---|---|---|---|---|---|
 | ss_cold | 181.36 | 2.913 | 2.915 | 0.985 | 12.09 | 0 |
-| ss_hot | 181.36 | 2.914 | 2.914 | 0.976 | 12.01 | 0 |
-| tt | 181.36 | 3.018 | 3.014 | 0.976 | 16.41 | 0 |
-| ff_cold | 181.36 | 3.076 | 3.069 | 0.967 | 18.52 | 0 |
-| ff_hot | 181.36 | 3.076 | 3.069 | 0.938 | 18.23 | 0 |
+| ss_hot | 181.36 | 2.896 | 2.896 | 0.974 | 9.70 | 0 |
+| tt | 181.36 | 3.046 | 3.040 | 0.981 | 15.34 | 0 |
+| ff_cold | 181.36 | 3.061 | 3.054 | 0.961 | 18.65 | 0 |
+| ff_hot | 181.36 | 3.051 | 3.045 | 0.931 | 17.73 | 0 |
 
 The other figures of this build, each from a signoff sim of one testbench:
 
@@ -68,16 +75,16 @@ The other figures of this build, each from a signoff sim of one testbench:
 | flow | no negative slack, no violation | setup 0.125 ns, hold 0.086 ns, 0 violations | slow, fast | bf99326 flow configuration |
 | logic testbench, reset test | 0 failures, 0 unknowns | 0, 0 | seven parameter sets | bf99326 |
 
-A clean-clone `.ci/run` at ee1780d, whose circuits, benches and logic are
-this build's, took 7335 s for `make test` on 8 cores. The range gate's
-configuration took 6235 s for its rows and then 1081 s for its three planted
-faults, and the recalibration testbench ran 7160 s beside it. That is over
-the aim of 30 minutes and over the two-hour limit of a CI run. The CI run at
-9db0da4, of the same circuits, took 6128 s. In the run at ee1780d the
-whole-circuit testbench took 85 to 91 minutes a corner, the trim testbench
-37 to 46 minutes a corner, and they and the recalibration testbench set the
-time. The CI time stands in `signoff/pending` until it is cut, as does every
-row not met.
+A clean-clone `.ci/run` at 6ac2121 took 6375 s for `make test` on 8 cores,
+inside the two-hour limit of a CI run by 825 s and far over the aim of 30
+minutes. The range gate's configuration took 5048 s for its rows and then
+1313 s for its three planted faults. The recalibration testbench, one run of
+two calibrations, took 5243 s beside it. The whole-circuit testbench took 56
+to 62 minutes a corner, most of it in the calibration, and the trim
+testbench 29 to 37 minutes a corner. Each calibration of the whole-circuit
+and recalibration testbenches is simulated at trtol = 3 (design note 44),
+which cut `make test` from 7229 s in the CI run at 92856e8. The CI time
+stands in `signoff/pending`, as does every row not met.
 
 ## Using the IP
 
