@@ -740,8 +740,8 @@ make ngspice lower the truncation-error factor trtol from 7 to 1 for the
 whole run, while the testbenches without logic run at 7.
 
 Running the whole deck at ``set xtrtol=7`` was tried first (signoff sim of
-the top testbench at 92856e8, five corners, and a copy of the deck that
-saves the trim and gain lines). It took 35 to 39 minutes a corner against 58
+the top testbench at 92856e8, extracted core, five corners, and a copy of
+the deck that saves the trim and gain lines). It took 35 to 39 minutes a corner against 58
 minutes at tt for the unchanged deck, run beside it. At tt the calibration
 ended at trim 19 instead of 18, and code 0 came to 3.061 ns against
 3.018 ns. At ss_cold code 0 came to 2.896 ns against 2.913 ns in the CI run
@@ -752,7 +752,8 @@ trtol 1, so that setting is not taken.
 
 The trim testbench's deck, with one ADC bridge on RING_CLK so that XSPICE
 sets trtol, then gave the table below (ngspice on the decks that signoff
-wrote at 92856e8, a 20 ns chain run and a 95 ns ring run at each point).
+wrote at 92856e8, extracted core, a 20 ns chain run and a 95 ns ring run at
+each point).
 The reference runs at reltol 1e-4 without a bridge, as the trim testbench
 does, and the other settings at reltol 1e-3, as the whole-circuit testbench
 does. Ring points are the time points of the ring run.
@@ -782,7 +783,9 @@ Each calibration runs at trtol 3 and every trigger is timed at trtol 1, as
 before. The whole-circuit testbench returns to 1 at 3.77 us, 38 ns after
 CAL_DONE and 40 ns before the first trigger. The recalibration testbench
 runs at 1 from 3.77 to 4.30 us, around its first triggers and the request,
-and from 7.99 us, after the second CAL_DONE.
+and from 7.99 us, after the second CAL_DONE. A pytest case for each deck
+holds its stop times against its generated schedule, so that no trigger falls
+in a stretch at trtol 3.
 
 The clean-clone CI run at 6ac2121 took 6375 s for ``make test``, against
 7229 s at 92856e8. The range gate's rows took 5048 s and its planted faults

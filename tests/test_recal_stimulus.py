@@ -88,3 +88,17 @@ def test_request_rises_between_clock_edges():
     plan = recal.schedule()
     phase = (plan.request_rise - recal.FIRST_CLOCK) % REF_PERIOD
     assert phase == pytest.approx(REF_PERIOD / 2, abs=1e-12)
+
+
+def test_recal_times_every_trigger_at_the_tight_tolerance():
+    deck = (ROOT / "benches/recal.sp").read_text()
+    stops = [float(value) * 1e-9 for value in re.findall(r"^stop when time > (\d+(?:\.\d+)?)n$", deck, re.MULTILINE)]
+    assert len(stops) == 3, "recal.sp must stop after CAL_DONE, before the recalibration and after it"
+    plan = recal.schedule()
+    tight_to, loose_from, tight_from = stops
+    assert plan.done_edge < tight_to < loose_from < tight_from
+    assert plan.recal_done_edge < tight_from
+    for trigger in plan.triggers:
+        # the output edge follows the falling trigger by under 5 ns, and the rising one re-arms the chain
+        window = (trigger.fall, trigger.fall + trigger.low + 5e-9)
+        assert (tight_to <= window[0] and window[1] < loose_from) or tight_from <= window[0], trigger

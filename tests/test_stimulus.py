@@ -5,6 +5,8 @@
 import re
 from pathlib import Path
 
+import pytest
+
 from rangegate import stimulus
 from rangegate.stimulus import wrapped
 
@@ -35,3 +37,22 @@ def test_schedule_spacing():
     assert [trigger.code for trigger in sweep] == list(range(32))
     for trigger in sweep[1:]:
         assert trigger.fall - changed_at[trigger.code] >= stimulus.SETTLE - 1e-12
+
+
+def tolerance_stops(deck):
+    """Times of the deck's stop points, at which it switches trtol."""
+    return [float(value) * 1e-9 for value in re.findall(r"^stop when time > (\d+(?:\.\d+)?)n$", deck, re.MULTILINE)]
+
+
+def test_top_times_every_trigger_at_the_tight_tolerance():
+    stops = tolerance_stops((ROOT / "benches/top.sp").read_text())
+    assert len(stops) == 1, "top.sp must stop once, after CAL_DONE, to return to trtol 1"
+    triggers, _, _ = stimulus.schedule()
+    planned_done = stimulus.RESET_RELEASE + stimulus.CAL_CYCLES_PLANNED * stimulus.REF_PERIOD
+    assert planned_done < stops[0] < min(trigger.fall for trigger in triggers)
+
+
+def test_tolerance_stops_read_from_a_deck():
+    deck = "tran 1n 10n\nstop when time > 3770n\nstop when time > 42.5n\n* stop when time > 9n\n"
+    assert tolerance_stops(deck) == pytest.approx([3770e-9, 42.5e-9], abs=1e-15)
+    assert tolerance_stops("tran 1n 10n\n") == []
